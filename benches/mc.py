@@ -1,0 +1,89 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# mc.py  Mismatch sample against its own nominal, step fit
+# ==============================================================================
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from measure import MeasureError  # noqa: E402
+from benches.step_post import fit_record  # noqa: E402
+
+Q_MAX = 1.5
+GAIN_SPREAD_DB = 1.5
+DROOP_MAX_DB = 4.0
+MISMATCH = re.compile(r"^(\.lib\s+\S+\s+\w+?)_mismatch\s*$", re.M)
+
+
+class BenchError(Exception):
+    """A simulation or file fault that stops the run."""
+
+
+def nominal_header(text: str) -> str:
+    """The sample's header with every mismatch library section swapped for its nominal one."""
+    swapped, count = MISMATCH.subn(r"\1", text)
+    if count == 0:
+        raise BenchError("the header names no mismatch section, so no nominal can be made")
+    return swapped
+
+
+def step_body() -> str:
+    """The step bench without its title line and end card, includes made absolute."""
+    lines = (ROOT / "benches" / "step.sp").read_text().splitlines()[1:]
+    body = [line for line in lines if line.strip().lower() != ".end"]
+    return "\n".join(re.sub(r"^\.include\s+(\S+)", lambda m: f".include {ROOT / m[1]}", line)
+                     for line in body)
+
+
+def simulate(folder: Path, header: str, cells: str) -> Path:
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "step.sp"
+    deck.write_text(f"* mismatch step run\n{header}\n{cells}\n{step_body()}\n.end\n")
+    log = folder / "step.log"
+    with log.open("w") as out:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
+                              stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if done.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b|timestep too small", text):
+        raise BenchError(f"ngspice failed in {folder}, see {log}")
+    return folder / "step.txt"
+
+
+def keeps(sample, nominal) -> bool:
+    return (sample.ok and sample.q < Q_MAX
+            and abs(sample.gain_db - nominal.gain_db) <= GAIN_SPREAD_DB
+            and abs(sample.droop_db) <= DROOP_MAX_DB)
+
+
+def main() -> int:
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    try:
+        nominal = fit_record(simulate(folder / "nominal", nominal_header(header), cells))
+        if not nominal.ok:
+            raise BenchError(f"the nominal run admits no stable fit (rms error {nominal.rms_error:.3g})")
+        sample = fit_record(simulate(folder / "sample", header, cells))
+    except (BenchError, MeasureError) as error:
+        print(f"mc: {error}", file=sys.stderr)
+        return 1
+
+    print(f"keeps = {int(keeps(sample, nominal))}")
+    print(f"fit_ok = {int(sample.ok)}")
+    print(f"fit_error_pct = {100 * sample.rms_error:.3g}")
+    if sample.ok:
+        print(f"q = {sample.q:.4g}")
+        print(f"gain_db = {sample.gain_db:.4g}")
+        print(f"droop_db = {sample.droop_db:.4g}")
+    print(f"q_nom = {nominal.q:.4g}")
+    print(f"gain_nom_db = {nominal.gain_db:.4g}")
+    print(f"droop_nom_db = {nominal.droop_db:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,43 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# step_post.py  Pole fit of the baseband-step envelope
+# ==============================================================================
+import math
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from measure import MeasureError, envelope, polefit, wrdata  # noqa: E402
+
+F_LO = 1448.5e6
+T_STEP = 50e-9
+V_STEP = 0.2
+
+
+def fit_record(path: Path) -> polefit.Fit:
+    t, v = wrdata.read(path, ["rfout"])["rfout"]
+    te, env = envelope.demodulate(t, v, F_LO)
+    return polefit.fit_step(te, env, T_STEP, V_STEP)
+
+
+def main() -> int:
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        fit = fit_record(folder / "step.txt")
+    except MeasureError as error:
+        print(f"step_post: {error}", file=sys.stderr)
+        return 1
+    if not fit.ok:
+        print(f"step_post: no stable fit (rms error {fit.rms_error:.3g})", file=sys.stderr)
+        return 1
+    print(f"q = {fit.q:.4g}")
+    print(f"fn_mhz = {fit.fn_mhz:.4g}")
+    print(f"gain_db = {fit.gain_db:.4g}")
+    print(f"droop_db = {fit.droop_db:.4g}")
+    print(f"fit_error_pct = {100 * fit.rms_error:.3g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

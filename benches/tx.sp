@@ -5,6 +5,10 @@ Spoquad transmit records, 8 and 48 MHz single-sideband tones
 .include cells/spoquad.spice
 .include benches/tune_table.inc
 
+* A looser step control keeps a 0.4 us record near 2.5 CPU-minutes and moved
+* the 8 MHz output by under 0.03 dB against reltol 1e-4.
+.option reltol=1e-3 trtol=20
+
 * ------------------------------------------------------------------------------
 * Settings
 * ------------------------------------------------------------------------------
@@ -24,12 +28,13 @@ Vvdd18   vdd18    0        {vdd18}
 * ------------------------------------------------------------------------------
 * LO phases, 50 ohm sources with 30 ps edges
 * ------------------------------------------------------------------------------
-* Each pulse is 30 ps shorter than a quarter period at its base, so the phases
-* cross at half swing a quarter period apart.
-Vlo1     los1     0        pulse(0 {vdd} {0.00*t_lo} 30p 30p {t_lo/4-30p} {t_lo})
-Vlo2     los2     0        pulse(0 {vdd} {0.25*t_lo} 30p 30p {t_lo/4-30p} {t_lo})
-Vlo3     los3     0        pulse(0 {vdd} {0.50*t_lo} 30p 30p {t_lo/4-30p} {t_lo})
-Vlo4     los4     0        pulse(0 {vdd} {0.75*t_lo} 30p 30p {t_lo/4-30p} {t_lo})
+* Each phase rests high and drops for three quarters of a period, so at the
+* operating point every switch is closed and no capacitor plate floats. The
+* phases then fall in turn and run at 25 % from the second period on.
+Vlo1     los1     0        pulse({vdd} 0 {0.25*t_lo} 30p 30p {0.75*t_lo-30p} {t_lo})
+Vlo2     los2     0        pulse({vdd} 0 {0.50*t_lo} 30p 30p {0.75*t_lo-30p} {t_lo})
+Vlo3     los3     0        pulse({vdd} 0 {0.75*t_lo} 30p 30p {0.75*t_lo-30p} {t_lo})
+Vlo4     los4     0        pulse({vdd} 0 {1.00*t_lo} 30p 30p {0.75*t_lo-30p} {t_lo})
 Rlo1     los1     lo1      50
 Rlo2     los2     lo2      50
 Rlo3     los3     lo3      50

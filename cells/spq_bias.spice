@@ -9,7 +9,7 @@
 * nmos pair
 XM1  vbn    vbn   vss    vss  sg13_lv_nmos  w=4u    l=1u     ng=1        ; unit sink, so vbn mirrors 25 uA
 XM2  vbp    vbn   degen  vss  sg13_lv_nmos  w=4u    l=1u     ng=1  m=8   ; eight units, so ln 8 sets the drop on XR1
-XR1  degen  vss   vss         rppd          w=1u    l=22.3u              ; 25 uA at tt with the ratio of 8
+XR1  degen  vss   vss         rsil          w=0.5u  l=415u               ; 25 uA at tt, TC cancels U_T
 
 * pmos mirror
 XM3  vbn    vbp   vdd    vdd  sg13_lv_pmos  w=8u    l=1u     ng=1        ; unit source into XM1

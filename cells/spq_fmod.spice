@@ -55,10 +55,10 @@ XRZP1  rzp1   czp1   vss        rppd          w=4u    l=4u              ; 300 oh
 XRZP2  rzp2   czp2   vss        rppd          w=4u    l=4u
 XRZP3  rzp3   czp3   vss        rppd          w=4u    l=4u
 XRZP4  rzp4   czp4   vss        rppd          w=4u    l=4u
-XCZP1  tapp   czp1              cap_cmim      w=80u   l=80u             ; 9.6 pF, b/a near 0.6
-XCZP2  tapp   czp2              cap_cmim      w=80u   l=80u
-XCZP3  tapp   czp3              cap_cmim      w=80u   l=80u
-XCZP4  tapp   czp4              cap_cmim      w=80u   l=80u
+XCZP1  tapp   czp1              cap_cmim      w=65u   l=65u             ; 6.3 pF, more gave a pole Q of 2.9 at ss_cold
+XCZP2  tapp   czp2              cap_cmim      w=65u   l=65u
+XCZP3  tapp   czp3              cap_cmim      w=65u   l=65u
+XCZP4  tapp   czp4              cap_cmim      w=65u   l=65u
 
 * ------------------------------------------------------------------------------
 * N side paths
@@ -98,10 +98,10 @@ XRZN1  rzn1   czn1   vss        rppd          w=4u    l=4u
 XRZN2  rzn2   czn2   vss        rppd          w=4u    l=4u
 XRZN3  rzn3   czn3   vss        rppd          w=4u    l=4u
 XRZN4  rzn4   czn4   vss        rppd          w=4u    l=4u
-XCZN1  tapn   czn1              cap_cmim      w=80u   l=80u
-XCZN2  tapn   czn2              cap_cmim      w=80u   l=80u
-XCZN3  tapn   czn3              cap_cmim      w=80u   l=80u
-XCZN4  tapn   czn4              cap_cmim      w=80u   l=80u
+XCZN1  tapn   czn1              cap_cmim      w=65u   l=65u
+XCZN2  tapn   czn2              cap_cmim      w=65u   l=65u
+XCZN3  tapn   czn3              cap_cmim      w=65u   l=65u
+XCZN4  tapn   czn4              cap_cmim      w=65u   l=65u
 
 * ------------------------------------------------------------------------------
 * A_Z taps
@@ -121,8 +121,8 @@ XRTN   tapn   vss    vss        rppd          w=0.5u  l=20u
 * The cross capacitors feed (A - 1) C_1 of charge back into each RF node, which
 * cancels most of its parasitic. Without them the carry-over from one path to
 * the next cost 10 dB of gain and half the skirt.
-XC1P   von    vip               cap_cmim      w=32u   l=32u             ; 1.54 pF, leaves about 0.2 pF net
-XC1N   vop    vin               cap_cmim      w=32u   l=32u
+XC1P   von    vip               cap_cmim      w=30u   l=30u             ; 1.35 pF, more left a slow mode at ss_cold
+XC1N   vop    vin               cap_cmim      w=30u   l=30u
 
 * ------------------------------------------------------------------------------
 * -Gm1 pair
@@ -131,7 +131,7 @@ XCCP   vip    gp                cap_cmim      w=45u   l=45u             ; 3 pF, 
 XCCN   vin    gn                cap_cmim      w=45u   l=45u
 XRGP   ng     gp     vss        rppd          w=0.5u  l=20u             ; 10 kohm, far above the gate reactance
 XRGN   ng     gn     vss        rppd          w=0.5u  l=20u
-XM1P   vop    gp     vss   vss  sg13_lv_nmos  w=300u  l=0.13u  ng=30    ; 80 mS at 9 mA
+XM1P   vop    gp     vss   vss  sg13_lv_nmos  w=300u  l=0.13u  ng=30    ; about 90 mS at 11.25 mA
 XM1N   von    gn     vss   vss  sg13_lv_nmos  w=300u  l=0.13u  ng=30
 
 * ------------------------------------------------------------------------------
@@ -143,7 +143,7 @@ XMR1   nr     ng     vss   vss  sg13_lv_nmos  w=10u   l=0.13u  ng=1     ; one fi
 XMR3   nx     vdd18  nr    vss  sg13_hv_nmos  w=15u   l=0.45u  ng=1     ; TIA current density
 XMSF   vdd    nx     ng    vss  sg13_lv_nmos  w=10u   l=0.13u  ng=2     ; level shift from nx to the gates
 XMSS   ng     vbn    vss   vss  sg13_lv_nmos  w=4u    l=1u     ng=1  m=2 ; 50 uA follower sink
-XMBN   pb     vbn    vss   vss  sg13_lv_nmos  w=4u    l=1u     ng=1  m=12 ; 300 uA, 1/30 of 9 mA
+XMBN   pb     vbn    vss   vss  sg13_lv_nmos  w=4u    l=1u     ng=1  m=15 ; 375 uA, 1/30 of 11.25 mA
 XMPA   pb     pb     vdd18 vdd18 sg13_hv_pmos w=40u   l=0.45u  ng=4     ; wide for a low drop at 1.62 V
 XMPB   nx     pb     vdd18 vdd18 sg13_hv_pmos w=40u   l=0.45u  ng=4
 XCNX   nx     vss               cap_cmim      w=26u   l=26u             ; 1 pF, dominant pole of the bias loop

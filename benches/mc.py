@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from measure import MeasureError  # noqa: E402
-from benches.step_post import fit_record  # noqa: E402
+from benches.step_post import figure_lines, fit_record  # noqa: E402
 
 Q_MAX = 1.5
 GAIN_SPREAD_DB = 1.5
@@ -76,12 +76,8 @@ def main() -> int:
     print(f"fit_ok = {int(sample.ok)}")
     print(f"fit_error_pct = {100 * sample.rms_error:.3g}")
     if sample.ok:
-        print(f"q = {sample.q:.4g}")
-        print(f"gain_db = {sample.gain_db:.4g}")
-        print(f"droop_db = {sample.droop_db:.4g}")
-    print(f"q_nom = {nominal.q:.4g}")
-    print(f"gain_nom_db = {nominal.gain_db:.4g}")
-    print(f"droop_nom_db = {nominal.droop_db:.4g}")
+        print("\n".join(figure_lines(sample)))
+    print("\n".join(figure_lines(nominal, "_nom")))
     return 0
 
 

@@ -21,6 +21,13 @@ def fit_record(path: Path) -> polefit.Fit:
     return polefit.fit_step(te, env, T_STEP, V_STEP)
 
 
+def figure_lines(fit: polefit.Fit, tag: str = "") -> list[str]:
+    return [f"q{tag} = {fit.q:.4g}",
+            f"fn{tag}_mhz = {fit.fn_mhz:.4g}",
+            f"gain{tag}_db = {fit.gain_db:.4g}",
+            f"droop{tag}_db = {fit.droop_db:.4g}"]
+
+
 def main() -> int:
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
@@ -31,10 +38,7 @@ def main() -> int:
     if not fit.ok:
         print(f"step_post: no stable fit (rms error {fit.rms_error:.3g})", file=sys.stderr)
         return 1
-    print(f"q = {fit.q:.4g}")
-    print(f"fn_mhz = {fit.fn_mhz:.4g}")
-    print(f"gain_db = {fit.gain_db:.4g}")
-    print(f"droop_db = {fit.droop_db:.4g}")
+    print("\n".join(figure_lines(fit)))
     print(f"fit_error_pct = {100 * fit.rms_error:.3g}")
     return 0
 

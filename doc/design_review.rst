@@ -92,7 +92,7 @@ severity, the fix and the bench or run that covers it.
      - The skirt budget rests on a 4 ns input pole that no part provides.
      - high
      - An rppd and MIM pole per baseband pin was added and counted in the
-       MIM total (153 pF of 260 pF). The C_B sampling loads that node, so the
+       MIM total (128 pF of 260 pF). The C_B sampling loads that node, so the
        pole is weak (going from 8 to 12 pF moved the skirt by 0.3 dB). The
        skirt now comes from the neutralised N-path loop.
      - tx bench (skirt_48m) at every corner

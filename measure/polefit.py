@@ -80,9 +80,9 @@ def step_response(params: Params, t) -> np.ndarray:
     if np.min(gaps) < 1e-5 * scale:
         points[1:] += 1e-5 * scale * np.exp(2j * np.pi * np.arange(3) / 3)
 
-    lead = p.a * p.T * p.tau_in
+    leading = p.a * p.T * p.tau_in
     spread = np.prod(points[:, None] - points[None, :] + np.eye(points.size), axis=1)
-    residues = p.g * (1 + points * p.T) / (lead * spread)
+    residues = p.g * (1 + points * p.T) / (leading * spread)
     after = t >= 0
     return np.where(after, residues @ np.exp(np.outer(points, np.where(after, t, 0.0))), 0.0)
 

@@ -1,0 +1,47 @@
+# ==============================================================================
+# test_mc.py  Mismatch bench rules
+# ==============================================================================
+import pytest
+
+from benches import mc
+from measure.polefit import Fit
+
+HEADER = """* ss_cold sample 3
+.lib /models/cornerMOSlv.lib mos_ss_mismatch
+.lib /models/cornerCAP.lib cap_wcs_mismatch
+.lib /models/cornerDIO.lib dio_ss
+.option seed=3
+"""
+
+
+def fit(ok=True, q=0.7, gain=5.0, droop=-2.0):
+    return Fit(ok=ok, q=q, fn_mhz=9.0, gain_db=gain, droop_db=droop, rms_error=0.01)
+
+
+def test_nominal_header_swaps_every_mismatch_section():
+    text = mc.nominal_header(HEADER)
+    assert "mismatch" not in text
+    assert ".lib /models/cornerMOSlv.lib mos_ss\n" in text
+    assert ".lib /models/cornerCAP.lib cap_wcs\n" in text
+    assert ".lib /models/cornerDIO.lib dio_ss\n" in text
+
+
+def test_header_without_mismatch_fails():
+    with pytest.raises(mc.BenchError):
+        mc.nominal_header(".lib /models/cornerMOSlv.lib mos_ss\n")
+
+
+def test_good_sample_keeps():
+    assert mc.keeps(fit(), fit())
+
+
+@pytest.mark.parametrize("sample", [fit(ok=False), fit(q=1.6), fit(gain=6.6), fit(gain=3.4),
+                                    fit(droop=-4.1), fit(droop=4.1)])
+def test_each_rule_rejects(sample):
+    assert not mc.keeps(sample, fit())
+
+
+@pytest.mark.parametrize("sample_gain, nominal_gain, kept", [(5.0, 6.4, True), (6.4, 5.0, True),
+                                                             (5.0, 6.6, False), (6.6, 5.0, False)])
+def test_gain_spread_in_both_orders(sample_gain, nominal_gain, kept):
+    assert mc.keeps(fit(gain=sample_gain), fit(gain=nominal_gain)) is kept

@@ -28,7 +28,43 @@ a lumped 1.4:1 transformer of Q 10, tuned by a 5-bit cap_cmim bank.
 
 ## 1. Results
 
-RESULTS_TABLE
+The figures below come from `signoff run signoff/spoquad.toml` on the
+schematic of every block (no layout is drawn yet), at the three locked
+corners. The model, the sequencer and the extracted core are not built yet,
+so the rows that need them are listed in signoff/pending and have no figure.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| main_tt, output at 8 MHz (dBm) | at least -2 | 2.19 | | | met, schematic |
+| pout_8m, output at 8 MHz (dBm) | at least -2 | 2.19 | -1.20 | 1.97 | met on the schematic, extracted core not drawn |
+| skirt_48m, 8 MHz over 48 MHz (dB) | at least 15 | 15.79 | 16.83 | 13.15 | missed at ff_hot, schematic |
+| power_typ, both rails (mW) | at most 60 | 50.94 | | | met, schematic |
+| pole_q, from the step fit | at most 1.5 | 0.64 | 0.51 | 0.65 | met, schematic |
+| mc_yield, samples kept of 20 | at least 0.95 | | 1.00 | | met, schematic |
+| det_delta (dB) | at least 10 | 15.02 | 14.58 | 15.39 | met, schematic |
+| det_flags, of 2 | at least 2 | 2 | 2 | 2 | met, schematic |
+| driver_mu | at least 1 | 1.019 | 1.016 | 1.024 | met, schematic |
+| bias_start (uA) | 5 to 100 | 26.1 | 20.0 | 34.3 | met, schematic |
+| flat_5_10, model_8m, cim3, noise_48m | | | | | not built (model) |
+| testmode, seq_bench, seq_cases, seq_reset, flow_drc, flow_setup, flow_hold | | | | | not built (sequencer) |
+
+The project adds rows of its own for the design review. They are met on the
+schematic at every corner where they apply.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| sideband, wanted over image (dB) | at least 30 | 71.3 | 68.2 | 70.9 |
+| vi_budget, RF node at 8 MHz (mV) | at least 60 | 100.6 | | |
+| gm1_headroom, least V_DS - V_DSAT (V) | at least 0 | 0.052 | 0.035 | 0.118 |
+| hv_headroom, least V_DS - V_DSAT (V) | at least 0 | 0.426 | 0.623 | 0.356 |
+| fit_match, step fit error (%) | at most 5 | 0.71 | 2.45 | 0.67 |
+| gm1_vds_off, -Gm1 drain on the ramp (V) | at most 1.5 | 0.76 | 0.57 | 0.95 |
+| det_load, detector input (fF) | at most 50 | 20.8 | 20.6 | 21.2 |
+
+The step fit gives a natural frequency of 9.8 MHz at tt, 8.5 MHz at ss_cold
+and 13.6 MHz at ff_hot, and a 5-to-10 MHz droop of -1.0, -2.7 and +0.3 dB.
+These fitted droops are schematic figures from the step bench; the binding
+flat_5_10 row is judged on the model, which is not built yet.
 
 ## 2. Set-up
 
@@ -67,4 +103,20 @@ The project is laid out as below.
 
 ## 4. CPU time
 
-CPU_TABLE
+Each figure is the time from the first to the last file of a run in
+build/signoff/spoquad/spec, taken from the same `signoff run`, which ran the
+benches eight at a time on an 8-core machine. Each ngspice run uses one
+thread, so the time is close to its CPU time.
+
+| Bench | Runs | Minutes per run | Minutes in all |
+|---|---|---|---|
+| tx (two 0.4 us records) | 3 | 5.3 to 5.7 | 16.5 |
+| step (0.3 us) | 3 | 1.9 to 2.2 | 6.1 |
+| mc (sample and nominal step runs) | 20 | 3.6 | 71.1 |
+| startup | 3 | 1.2 to 2.3 | 5.3 |
+| det | 3 | 0.3 | 0.9 |
+| drvstab | 3 | under 0.1 | under 0.1 |
+
+The whole spec check took 806 s of wall time and about 100 CPU-minutes. A
+0.4 us record took 2.7 to 2.8 minutes under that load, against 2.5 minutes
+(149 s) when four records ran at once on an idle machine.

@@ -2,7 +2,6 @@
 # ==============================================================================
 # step_post.py  Pole fit of the baseband-step envelope
 # ==============================================================================
-import math
 import os
 import sys
 from pathlib import Path

@@ -1,40 +1,73 @@
 # ==============================================================================
-# Makefile  Spoquad simulation, sign-off and tests
+# Makefile  Spoquad simulation, layout, sign-off and tests
 # ==============================================================================
-CONFIG  := signoff/spoquad.toml
-SIM     := signoff sim $(CONFIG)
-PYTHON  := python3
-CORNERS := tt ss_cold ff_hot
+CONFIG   := signoff/spoquad.toml
+SIM      := signoff sim $(CONFIG)
+PYTHON   := python3
+CORNERS  := tt ss_cold ff_hot
+GDS      := build/gds/spq_fmod.gds
+DEPS     := build/deps.stamp
+KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: typ corners mc tune test pytest signoff clean
+.PHONY: typ corners mc tune crossed layout png pex post test pytest signoff clean
+
+# ------------------------------------------------------------------------------
+# Python packages the benches import
+# ------------------------------------------------------------------------------
+$(DEPS): requirements.txt
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+	mkdir -p $(dir $@) && touch $@
 
 # ------------------------------------------------------------------------------
 # Whole modulator from bench I/Q tones
 # ------------------------------------------------------------------------------
-typ:
+typ: $(DEPS) $(GDS)
 	$(SIM) tx --corner tt
 	$(SIM) step --corner tt
 
-corners:
+corners: $(DEPS) $(GDS)
 	for corner in $(CORNERS); do \
 	  $(SIM) tx --corner $$corner && $(SIM) step --corner $$corner || exit 1; \
 	done
 
-mc:
+mc: $(DEPS) $(GDS)
 	$(SIM) mc --corner ss_cold --samples 20
 
-tune:
+tune: $(DEPS)
 	$(PYTHON) scripts/tune_table.py
+
+crossed: $(DEPS) $(GDS)
+	$(PYTHON) scripts/crossed.py -j 2 $(BENCHES)
+
+# ------------------------------------------------------------------------------
+# Filter-modulator core, drawn, extracted and simulated again
+# ------------------------------------------------------------------------------
+layout: $(GDS)
+
+$(GDS): layout/spq_fmod.py
+	mkdir -p $(dir $@)
+	$(KLAYOUT) -r layout/spq_fmod.py
+
+png: $(GDS)
+	$(KLAYOUT) -r layout/spq_fmod_png.py
+
+pex: $(GDS)
+	signoff extract signoff/fmod.toml spq_fmod
+
+post: $(DEPS) $(GDS)
+	for corner in $(CORNERS); do \
+	  $(SIM) tx step --corner $$corner --out build/post/$$corner || exit 1; \
+	done
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off, as CI runs them
 # ------------------------------------------------------------------------------
 test: pytest signoff
 
-pytest:
+pytest: $(DEPS)
 	$(PYTHON) -m pytest -q
 
-signoff:
+signoff: $(DEPS) $(GDS)
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \

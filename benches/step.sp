@@ -3,17 +3,26 @@ Spoquad baseband step, envelope for the pole fit
 * step.sp  Envelope of rfout after a step on I
 * ==============================================================================
 .include cells/spoquad.spice
+.include cells/spq_bias.spice
+.include cells/spq_lobuf.spice
+.include cells/spq_fmod.spice
+.include cells/spq_tia.spice
+.include cells/spq_ctune.spice
+.include cells/spq_xfmr.spice
+.include cells/spq_det.spice
+.include cells/spq_cmp.spice
 .include benches/tune_table.inc
 .include benches/modulator.inc
 
-* A looser step control keeps a 0.4 us record near 2.5 CPU-minutes and moved
-* the 8 MHz output by under 0.03 dB against reltol 1e-4.
+* The leaf cells are included by name so that the deck also runs where the
+* configuration lists spq_fmod alone. A looser step control moved the 8 MHz
+* output by under 0.03 dB against reltol 1e-4.
 .option reltol=1e-3 trtol=20
 
 * ------------------------------------------------------------------------------
 * Settings
 * ------------------------------------------------------------------------------
-.param t_step = 50n
+.param t_step = 20n
 .param bb_cm  = 0.15
 .param bb_step = 0.1
 
@@ -33,10 +42,10 @@ Rbqn     bbs_qn   bbqn     50
 * Record
 * ------------------------------------------------------------------------------
 .control
-save v(rfout)
-tran 10p 300n 0 10p
-linearize v(rfout)
-wrdata step.txt v(rfout)
+save v(rfout) v(xtx.xfmod.vip) v(xtx.vop) v(xtx.xfmod.tapp)
+tran 10p 150n 0 10p
+linearize v(rfout) v(xtx.xfmod.vip) v(xtx.vop) v(xtx.xfmod.tapp)
+wrdata step.txt v(rfout) v(xtx.xfmod.vip) v(xtx.vop) v(xtx.xfmod.tapp)
 .endc
 
 .end

@@ -9,49 +9,76 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from measure import MeasureError, dft, wrdata  # noqa: E402
+from measure import MeasureError, dft, edges, wrdata  # noqa: E402
 
 F_LO = 1448.5e6
-WINDOW = (150e-9, 400e-9)
-RECORD8 = ["rfout", "vi", "vdd", "vdd18", "i_vdd", "i_vdd18", "vop", "von", "drp", "drn",
-           "vdss1p", "vdss1n", "vdss3p", "vdss3n"]
+F_BB = 8e6
+WINDOW = (100e-9, 350e-9)
+SWITCH_ON_V = 0.35
+UPPER = ["rfout", "vi", "vdd", "vdd18", "i_vdd", "i_vdd18", "vop", "von", "drp", "drn",
+         "vdss1p", "vdss1n", "vdss3p", "vdss3n", "tap", "l1", "l2", "l3", "l4"]
+LOWER = ["rfout", "vi"]
+
+
+def db(ratio: float) -> float:
+    if not ratio > 0:
+        raise MeasureError(f"ratio {ratio} has no decibel value")
+    return 20 * float(np.log10(ratio))
 
 
 def figures(folder: Path) -> dict[str, float]:
-    rec8 = wrdata.read(folder / "tx8.txt", RECORD8)
-    rec48 = wrdata.read(folder / "tx48.txt", ["rfout"])
+    upper = wrdata.read(folder / "tx8.txt", UPPER)
+    far = wrdata.read(folder / "tx48.txt", ["rfout"])
+    lower = wrdata.read(folder / "tx8lower.txt", LOWER)
 
     def bin_of(record, name, f):
         t, x = record[name]
         return dft.tone(t, x, f, *WINDOW)
 
-    wanted8 = abs(bin_of(rec8, "rfout", F_LO + 8e6))
-    image8 = abs(bin_of(rec8, "rfout", F_LO - 8e6))
-    wanted48 = abs(bin_of(rec48, "rfout", F_LO + 48e6))
-    pout8 = dft.dbm(wanted8)
+    wanted = abs(bin_of(upper, "rfout", F_LO + F_BB))
+    image = abs(bin_of(upper, "rfout", F_LO - F_BB))
+    counter = abs(bin_of(upper, "rfout", F_LO - 3 * F_BB))
+    wanted48 = abs(bin_of(far, "rfout", F_LO + 48e6))
+    wanted_lower = abs(bin_of(lower, "rfout", F_LO - F_BB))
+    vi = bin_of(upper, "vi", F_LO + F_BB)
+    vo = bin_of(upper, "vop", F_LO + F_BB)
+    tap = bin_of(upper, "tap", F_LO + F_BB)
+
+    pout_upper = dft.dbm(wanted)
+    pout_lower = dft.dbm(wanted_lower)
     pout48 = dft.dbm(wanted48)
 
-    t = rec8["vdd"][0]
+    t = upper["vdd"][0]
     inside = (t >= WINDOW[0]) & (t < WINDOW[1])
-    drawn = -(rec8["vdd"][1] * rec8["i_vdd"][1] + rec8["vdd18"][1] * rec8["i_vdd18"][1])
+    drawn = -(upper["vdd"][1] * upper["i_vdd"][1] + upper["vdd18"][1] * upper["i_vdd18"][1])
 
     def least(values):
         return float(np.min(values[inside]))
 
-    gm1_room = min(least(rec8["vop"][1] - rec8["vdss1p"][1]),
-                   least(rec8["von"][1] - rec8["vdss1n"][1]))
-    hv_room = min(least(rec8["drp"][1] - rec8["vop"][1] - rec8["vdss3p"][1]),
-                  least(rec8["drn"][1] - rec8["von"][1] - rec8["vdss3n"][1]))
+    gm1_room = min(least(upper["vop"][1] - upper["vdss1p"][1]),
+                   least(upper["von"][1] - upper["vdss1n"][1]))
+    hv_room = min(least(upper["drp"][1] - upper["vop"][1] - upper["vdss3p"][1]),
+                  least(upper["drn"][1] - upper["von"][1] - upper["vdss3n"][1]))
+    gates = [upper[name][1] for name in ("l1", "l2", "l3", "l4")]
+    gap = edges.phase_gap(upper["l1"][0], gates, SWITCH_ON_V, *WINDOW)
 
     return {
-        "pout8_dbm": pout8,
+        "pout8_dbm": min(pout_upper, pout_lower),
+        "pout8_upper_dbm": pout_upper,
+        "pout8_lower_dbm": pout_lower,
+        "balance_db": pout_upper - pout_lower,
         "pout48_dbm": pout48,
-        "skirt_db": pout8 - pout48,
-        "sideband_db": 20 * np.log10(wanted8 / image8) if image8 > 0 else 200.0,
-        "vi_mv": 1e3 * abs(bin_of(rec8, "vi", F_LO + 8e6)),
+        "skirt_db": pout_upper - pout48,
+        "sideband_db": db(wanted / image) if image > 0 else 200.0,
+        "cim3_dbc": db(counter / wanted),
+        "vi_mv": 1e3 * abs(vi),
+        "vi_lower_mv": 1e3 * abs(bin_of(lower, "vi", F_LO - F_BB)),
+        "gain_a": abs(vo) / abs(vi),
+        "tap_ratio": abs(tap) / abs(vo),
         "power_mw": 1e3 * float(np.mean(drawn[inside])),
         "gm1_room_v": gm1_room,
         "hv_room_v": hv_room,
+        "lo_gap_ps": 1e12 * gap,
     }
 
 

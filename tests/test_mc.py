@@ -45,3 +45,29 @@ def test_each_rule_rejects(sample):
                                                              (5.0, 6.6, False), (6.6, 5.0, False)])
 def test_gain_spread_in_both_orders(sample_gain, nominal_gain, kept):
     assert mc.keeps(fit(gain=sample_gain), fit(gain=nominal_gain)) is kept
+
+
+NETLIST = """.subckt spq_bias vdd vss vbn vbp
+.ends spq_bias
+.subckt spq_fmod vdd vdd18 vss vbn bbip bbin bbqp bbqn l1 l2 l3 l4 vop von
+X0 vip l1 cfp1 vss sg13_lv_nmos w=5u l=0.13u
+C0 vip vss 1e-16
+.ends spq_fmod
+.subckt spq_tia vdd18 vss vop von drp drn
+.ends spq_tia
+"""
+
+
+def test_core_schematic_replaces_the_layout():
+    text = mc.schematic_core(NETLIST)
+    assert "C0 vip vss" not in text
+    assert text.count(".subckt spq_fmod") == 1
+    assert "XM1P" in text
+    assert "XWvip vip vss cparasitic" in text
+    assert text.index("XWvip") < text.index(".ends spq_fmod")
+    assert ".subckt spq_bias" in text and ".subckt spq_tia" in text
+
+
+def test_netlist_without_core_fails():
+    with pytest.raises(mc.BenchError):
+        mc.schematic_core(NETLIST.replace("spq_fmod", "spq_other"))

@@ -120,7 +120,7 @@ XCZN4  tapn   czn4              cap_cmim      w=73u   l=73u
 * carries what the opposite drain carried in the path's phase. Each tap
 * therefore follows its own drain, which closes the positive loop for the
 * differential mode and leaves the common mode damped.
-XCDP1  vop    tapp              cap_cmim      w=15.6u l=15.6u  m=28     ; 28 units over 1, with C_R, the C_Z plates and wiring A_Z = 0.9
+XCDP1  vop    tapp              cap_cmim      w=15.6u l=15.6u  m=28     ; 28 units over 1, with C_R, C_Z plates and wiring 0.93
 XCDP2  tapp   vss               cap_cmim      w=15.6u l=15.6u  m=1
 XCDN1  von    tapn              cap_cmim      w=15.6u l=15.6u  m=28
 XCDN2  tapn   vss               cap_cmim      w=15.6u l=15.6u  m=1
@@ -143,7 +143,7 @@ XCCP   vip    gp                cap_cmim      w=45u   l=45u             ; 3 pF, 
 XCCN   vin    gn                cap_cmim      w=45u   l=45u
 XRGP   ng     gp     vss        rppd          w=0.5u  l=20u             ; 10 kohm, far above the gate reactance
 XRGN   ng     gn     vss        rppd          w=0.5u  l=20u
-XM1P   vop    gp     vss   vss  sg13_lv_nmos  w=400u  l=0.13u  ng=40    ; wide for a low V_DSAT at 13 mA, A near 1.7
+XM1P   vop    gp     vss   vss  sg13_lv_nmos  w=400u  l=0.13u  ng=40    ; wide for a low V_DSAT at 13 mA, A near 1.6
 XM1N   von    gn     vss   vss  sg13_lv_nmos  w=400u  l=0.13u  ng=40
 
 * ------------------------------------------------------------------------------

@@ -7,8 +7,8 @@ Spoquad design notes
 =====================
 
 Each note gives what failed, its cause and the fix. Figures are from single
-benches run with ``signoff sim`` on the schematic, or from scratch decks of the
-same cells, as stated.
+benches run with ``signoff sim`` on the schematic or on the extracted core, or
+from scratch decks of the same cells, as stated.
 
 1. Filter-modulator
 ===================
@@ -63,8 +63,8 @@ floated and the operating point converged only through ngspice's transient
 fallback. The bench LO phases now rest high and fall in turn, so every switch
 is closed at the operating point.
 
-1.7 Skirt at ff_hot (open)
---------------------------
+1.7 Skirt at ff_hot
+-------------------
 The skirt is under 15 dB at ff_hot on the schematic. These changes were
 tried, each with the tx bench at 8 and 48 MHz at ff_hot:
 
@@ -86,10 +86,121 @@ tried, each with the tx bench at 8 and 48 MHz at ff_hot:
    * - C_1 1.35 pF, 15 replica units (adopted)
      - 13.2 dB
 
-The natural frequency moves from about 8 MHz at ss_cold to 14 MHz at ff_hot.
-The positive loop gain A A_Z - 1 is small, so the 31 % higher -Gm1 current at
-ff_hot raises b by far more than its own share, and the MIM and rppd spread
-adds 10 %. A -Gm1 bias that holds A over corners is the next step.
+The natural frequency moved from about 8 MHz at ss_cold to 14 MHz at ff_hot,
+because T = 4 R_Z C_Z was an absolute R C. With C_R (note 1.9) and the core
+of note 1.10 the extracted core gives 18.15, 16.50 and 16.86 dB at tt,
+ss_cold and ff_hot.
+
+1.8 The fitted pole pair was one shifted pole
+---------------------------------------------
+A refit of the first cut's step record at tt gave a = 200 ns and T = 0.1 ns,
+both at their bounds, and kappa = -0.43 - 0.39j. The response was a single
+pole about 7.5 MHz wide whose centre sat 5 MHz above the carrier, and the Q of
+0.64 came from that shift alone. The positive path added no second pole, and
+the upper-sideband skirt rested on the shift, which is also why the lower
+sideband was 4.8 dB weaker. The step bench now prints the fitted response on
+both sides of the carrier (fit_balance_db and both fitted skirts), and the tx
+bench measures both sidebands.
+
+1.9 C_R needs the own-side tap
+------------------------------
+R_Z was replaced by a switched C_R that takes the path's charge in its phase
+and gives it to C_Z two phases later, which makes T a capacitor ratio. Two
+phases later the opposite drain carries the inverted signal, so a tap on the
+opposite drain turned the positive path into a negative one for the
+differential mode and a positive one for the common mode. The tap now follows
+its own drain, which is what the opposite tap gave with R_Z. In the first
+scratch run (tt) this took the upper sideband from 2.19 to 3.16 dBm and the
+skirt from 15.79 to 16.36 dB, with the lower sideband still at -2.20 dBm.
+
+1.10 Centring the passband
+--------------------------
+The centre of the passband follows the net RF node capacitance, and so C_1.
+In step runs at tt with the C_R core, Im kappa went from +0.58 with C_1 of one
+unit (0.35 pF) through -0.07 with three units to -0.81 with four, and the
+balance from the lower sideband 1.8 dB stronger to the upper one 5.4 dB
+stronger. The real loss of the residual costs gain at the same time, so
+centring took the upper-sideband output at tt from 3.16 to -1.56 dBm (tone
+runs). The gain was won back with a 400 um -Gm1 at 13 mA (from 300 um at
+11.25 mA), with 16 pF input poles, C_F 2.8 pF, C_B 0.95 pF and C_Z 8 pF. With
+three units of C_1 (1.1 pF) that scratch design gave -0.32 and -1.55 dBm at
+tt, 16.9 dB of skirt and 58.4 mW.
+
+The drawn core adds about 83 fF at each RF node. With three units its step
+fit at tt put the lower sideband 1.8 dB above the upper one, with 1.5 dB of
+gain and a fitted skirt of 14.8 dB, and the tx records at ss_cold gave -8.1
+and -3.6 dBm. Four units (1.45 pF) on the drawn core gave, in step fits, the
+upper sideband 2.1 dB stronger at tt and 3.4 dB at ff_hot, 5.5 dB of gain
+and fitted skirts of 17.4 and 16.3 dB, so C_1 is four units. Three and a
+half would centre tt but needs another divider unit, which was not drawn.
+
+A positive residual of 0.2 pF, the fix first proposed for the slow mode, puts
+Im kappa near +0.4 and the sidebands about 2 dB apart, so C_1 is set for the
+centre and the slow mode is watched directly (note 1.11).
+
+1.11 Slow mode at ss_cold, again
+--------------------------------
+On the schematic with a 300 um -Gm1, C_1 of four units (1.38 pF) left a step
+at ss_cold that admits no stable fit: the envelope droops from 510 to 424 mV
+over 300 ns, and it bounced on the first extracted core. At three and a half
+units the fit held (2.3 % error) but the lower sideband was 4.8 dB stronger.
+The drain settles more slowly at ss_cold, and part of the neutralising charge
+then lands in the next path. On the drawn core, with its larger RF node, four
+units fit at ss_cold with Q 0.86, and the lower sideband 9.5 dB stronger in
+the fit.
+
+1.12 A does not follow the bias
+-------------------------------
+A bias trim per process corner was tried against the low A at ss_cold. With 15,
+18 and 21 replica units (11.25 to 15.75 mA) the measured A at ss_cold was
+1.47, 1.50 and 1.51, because -Gm1 and the TIA device scale together. A varies
+with the process and temperature of the devices rather than with their
+current, so no bias trim was built.
+
+1.13 Output low at ss_cold (open)
+---------------------------------
+The weaker sideband sets pout8_dbm, and at ss_cold the upper one misses
+-2 dBm. Three attempts are recorded, each a tone run at ss_cold:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Core
+     - Upper, lower at ss_cold (dBm)
+   * - 400 um -Gm1 at 13 mA, three units of C_1, schematic with estimated
+       wire loads
+     - -4.31, -2.75
+   * - the same core drawn and extracted
+     - -8.13, -3.61
+   * - four units of C_1, drawn and extracted (adopted)
+     - -6.16, +1.70
+
+A bias trim for ss_cold was also tried in step fits (note 1.12): 21 replica
+units raised the fitted gain by 0.6 dB and A only to 1.51. The lower sideband
+is strong at ss_cold, so the loss is the passband's offset there, and the
+offset follows A and the ratio of MIM to device capacitance.
+
+1.14 Crossed corners of the core
+--------------------------------
+Step runs of the schematic core with the extracted wire loads, at the
+crossings, gave a skirt of 12.0 dB with ss transistors and bcs passives, and
+12.6 dB with ff transistors at 85 C and 1.08/1.62 V, where the output fell by
+about 5 dB. With ss transistors at -20 C and 1.32/1.98 V, A rose to 1.76 and
+the upper sideband was 4 dB stronger. The centre and the width of the
+passband still follow A and the ratio of MIM to transistor capacitance, which
+only a trim per die could hold.
+
+1.15 Non-overlapping LO phases and the C_1 loop
+-----------------------------------------------
+A skewed LO buffer that leaves adjacent phases apart at 0.35 V (9.6 ps at tt,
+24.5 ps at ss_cold) made the step at ss_cold ring, with Q 2.4 on the
+extracted core and 52 on the schematic with wire loads, where the same core
+with the overlapping buffer gave 0.63. While every switch is open the RF
+nodes hold only C_p and C_1, and the cross loop through C_1 and both -Gm1
+devices then has a gain of (A C_1 / (C_1 + C_p))^2, which is one exactly when
+(A - 1) C_1 = C_p, the condition that centres the passband. The overlapping
+buffer was kept, so adjacent phases still cross near 0.55 V, and the gap is
+open until the loop has margin in the gap as well.
 
 2. Benches and measurement
 ==========================
@@ -138,6 +249,27 @@ abort with no data, so drvstab keeps none. ``sp dec 50 10meg 20g`` ends at
 19.95 GHz, so a one-point sweep at 20 GHz was added. ``pi`` is undefined in
 netlist parameters, so the transformer uses the number.
 
+3.4 mu has no interior minimum
+------------------------------
+drvstab now sinks the -Gm1 current of a replica copy of the core at each
+corner (13.7 mA per side at tt, 9.4 mA at ss_cold, 19.1 mA at ff_hot) and
+sweeps to 100 GHz. mu never turns up. Above about 30 GHz s12 s21 vanishes and
+mu tends to 1/|s22|, which falls towards 1 from above as the output port turns
+reactive (1.0195 at 20 GHz, 1.0002 at 100 GHz at tt). mu_min keeps the
+10 MHz to 20 GHz range of its row, and a coupling margin, positive wherever
+(1 - |s11|^2)(1 - |s22|) > |s12 s21| (1 + |s11|), shows mu above 1 at every
+swept frequency. Its minimum, 15.5 dB at 1.26 GHz at tt, is inside the sweep.
+
+3.5 Tune plates
+---------------
+The plates of an open tune switch swung about 0.25 V around ground, so the
+switch turned partly on at the trough. Returned to vdd by the inverted code
+bit they stayed off, but at ff_hot with +3.7 dBm at the output they swung from
+0.80 to 1.84 V, which puts 1.84 V across the lv gate oxide. The plates now
+return to vdd/2 through a divider on the inverted bit. The returns shift the
+tank peaks by up to 10 MHz at code 0, and the tune table was written again
+(tt moved from code 17 to 18).
+
 4. Bias, detector and LO buffer
 ===============================
 
@@ -176,3 +308,71 @@ With a normal output stage (P/N 2.5) the pulse widened by about 10 ps,
 because a switch gate is small below threshold and large in inversion. The
 output stage now has P/N 1.56. Skew in the early stages spread ss_cold from
 tt by up to 10 ps, so those stages stay balanced.
+
+4.7 Non-overlapping LO buffer (not adopted)
+-------------------------------------------
+A skewed buffer, with strong first stage, weak pull-up in stage 2 and weak
+pull-down in stage 3, left adjacent phases apart at 0.35 V at every corner
+and crossing that was run (9.5 ps at tt, 24.5 ps at ss_cold, 5.3 ps at
+ff_hot), at 1.30 mW a phase against 1.58 mW. A first stage of 1.2 um collapsed
+the pulse at ss, 85 C. The gap made the core ring at ss_cold (note 1.15), so
+the overlapping buffer stays, and lo_gap is open.
+
+5. Layout of the core
+=====================
+
+5.1 Drawing failures
+--------------------
+Each failure below came from DRC or LVS in signoff and was fixed in the
+script.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failure
+     - Cause and fix
+   * - LVS, the tap end of XRTP open
+     - Its Metal5 stub missed the tap strip. It now ends in the TopMetal1
+       tap region.
+   * - LVS, the vss end of XRTP
+     - It reached vss only through a ptap, which signoff refuses. It is wired
+       in metal to the vss line.
+   * - pSD.b
+     - A ptap sat too close to the rppd's pSD and was moved.
+   * - Minimum metal area on Metal1 to Metal4
+     - The via_stack PCell's inner pads and single-contact gate pads are too
+       small. Pads of 0.42 um and a 0.6 um Metal1 bar on gate contacts were
+       added.
+   * - M5.b notches
+     - Metal5 strips ended exactly at a via stack. They run 1 um past it.
+   * - TM1.a and TM1.b
+     - A strap crossed the gap between two C_1 units, and bridges ended as
+       slivers on divider units. Straps leave from a unit's middle and
+       bridges end on whole units.
+   * - TopMetal1 inset
+     - The cmim PCell pulls its plate in by -0.06 to 0.52 um with size, so
+       fixed offsets broke. Merges use the PCell's own extents.
+   * - M2.b, vdd18 to vbn
+     - The narrower replica hv device brought its gate line onto the vbn
+       line, which was moved.
+   * - LU.b at the replica
+     - It sat more than 20 um from a substrate tie. Ties were placed beside
+       it.
+   * - MIM.g
+     - A single MIM above 5625 um2 fails. C_Z stays one 73 um unit.
+
+5.2 LO coupling
+---------------
+At a 1 um track pitch the four LO phases coupled 62 fF phase to phase. At
+1.5 um this fell to 36 fF, and the load of each LO line from 128-156 fF to
+98-109 fF.
+
+5.3 Simulation time of the extracted core
+-----------------------------------------
+The extracted core splits every multi-finger device into its fingers and adds
+about 600 wiring capacitors, and a step run took three to four times as long
+as on the schematic. The step record is now 0.15 us (step at 20 ns), the tx
+records 0.35 us (100 ns to settle), and the mismatch run, which the
+specification holds on the schematic, puts the schematic core back with the
+extracted wire loads of the main nets.
+

@@ -114,10 +114,100 @@ severity, the fix and the bench or run that covers it.
      - tests of the pole fit (distinct sidebands), step bench, project row
        fit_match
 
-2. Open items
+2. Review of the first cut
+==========================
+
+The first cut on transistors was reviewed once more, by a reviewer with only
+the specification, the plan and the cells, who read its waveforms at tt and
+ss_cold and ran crossed corners. The findings below were checked against
+those runs, and the table gives what was done for each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - The fitted natural frequency moved from 8.5 MHz at ss_cold to
+       13.6 MHz at ff_hot, because T = 4 R_Z C_Z is an absolute R C, and the
+       skirt fell to 13.15 dB at ff_hot.
+     - high
+     - R_Z is a switched C_R that gives its charge to C_Z two phases later,
+       so T = C_Z / (f_LO C_R), and each tap follows its own drain (design
+       note 1.9). A was not held by the bias, because it does not follow the
+       current (note 1.12). R_in C_in of the input pole is still absolute.
+     - tx and step at every corner (step prints fn_mhz and gain_a); step at
+       the crossings (note 1.14)
+   * - R11
+     - The lower sideband was 4.8 dB weaker than the upper one at tt.
+     - high
+     - The first cut's passband was one pole shifted 5 MHz up (note 1.8). C_1
+       moves the centre (note 1.10), and the gain lost when it is centred was
+       partly won back with a wider -Gm1 at 13 mA. The tx bench runs both
+       sidebands and pout8_dbm is the lower one. Not closed: the balance
+       follows A and the corner (see section 3).
+     - tx bench, project row balance (within 1 dB) at every corner
+   * - R12
+     - Wiring on the A_Z tap and the C_Z plates pulls A_Z below 0.9.
+     - high
+     - The divider is 28 units of 0.37 pF over one, with C_R, the C_Z plates
+       and the tap wiring counted in its lower capacitor.
+     - step and tx print the tap ratio, project row tap_ratio (0.85 to 0.95)
+       on the extracted core
+   * - R13
+     - The neutralisation had under 0.1 pF of margin at ss_cold.
+     - high
+     - Not done as proposed. A positive residual of 0.2 pF moves the
+       passband centre by about 2 dB between the sidebands and costs gain
+       (note 1.10), so C_1 is sized for gain and centre on the drawn core and
+       the slow mode is watched directly (note 1.11). The gap between LO
+       phases makes the C_1 loop marginal (note 1.15).
+     - pole_q and fit_match at every corner, on the schematic and the
+       extracted core; step at the crossing ss, -20 C, 1.32/1.98 V
+   * - R14
+     - drvstab sank 9 mA per side and stopped at 20 GHz, where mu was still
+       falling; the C_1 cross loop had no margin shown.
+     - medium
+     - drvstab takes the current of a -Gm1 replica at each corner and sweeps
+       until mu turns up. The C_1 loop gain is not built yet.
+     - drvstab at every corner; the C_1 loop is listed in signoff/pending
+   * - R15
+     - -Gm1 was 35 mV from triode at ss_cold, and the replica's hv device ran
+       at half the TIA's current density.
+     - medium
+     - -Gm1 is 400 um wide (lower V_DSAT at 13 mA), and the replica's hv
+       device runs at the TIA's 54 uA/um. The tx bench prints the transistor
+       CIM3 (cim3_dbc), which gates nothing.
+     - tx bench (gm1_room_v, cim3_dbc), project row gm1_headroom
+   * - R16
+     - Adjacent LO phases crossed at 0.55 V at the switch gates.
+     - medium
+     - The middle stages of spq_lobuf are skewed so that the output rises
+       later than it falls.
+     - tx bench (lo_gap_ps at 0.35 V), project row lo_gap at every corner
+   * - R17
+     - Open tune switches swung about 0.25 V around ground.
+     - low
+     - Their plates return through rppd to the inverted code bit, so an open
+       switch sits at vdd.
+     - tune bench at every corner, tx at ff_hot (code 24 leaves three bits
+       open)
+
+3. Open items
 =============
 
-R8 is not closed: the skirt at ff_hot is under 15 dB on the schematic (see
-the README for the figure and the run). The sensitivity comes from the
-positive loop, whose gain A A_Z - 1 is small, so a 10 % rise of A at ff_hot
-widens the band by more than the capacitor spread alone.
+R8 and R10 are closed for the locked corners: the skirt is 18.15, 16.50 and
+16.86 dB at tt, ss_cold and ff_hot on the extracted core. The crossings with
+ss transistors and bcs passives, and with ff transistors hot at the low
+supplies, still miss it on the schematic core.
+
+R11 is open. The passband centre follows A and the ratio of MIM to device
+capacitance, so the sidebands are 2.3 dB apart at tt, 2.9 dB at ff_hot and
+7.9 dB at ss_cold, where the weaker upper sideband misses -2 dBm. R16 is
+open, because the gap that it asks for makes the C_1 loop ring at ss_cold
+(design notes, section 1.15), and the C_1 loop gain of R14 is not built.
+Each of these is listed in signoff/pending.

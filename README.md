@@ -8,8 +8,10 @@ the receive band.
 Its core is a bandwidth-extended N-path filter-modulator. A 4-path passive
 upmixer, fed through an isolated baseband input (SW_B, C_B), drives an NMOS
 -Gm1 pair. The pair is wrapped by N-path switched-capacitor negative feedback
-(SW_LB, C_F) and positive feedback (SW_Z, R_Z, C_Z) returned to a tap at
-A_Z = 0.9 of the opposite drain, which form a complex pole pair. Cross-coupled
+(SW_LB, C_F) and positive feedback returned to a tap at A_Z = 0.9 of its own
+drain. In the positive path a switched capacitor C_R takes each path's charge
+in its phase and gives it to C_Z two phases later (SW_Z, C_R, SW_R), so its
+time constant C_Z / (f_LO C_R) is a ratio of capacitors. Cross-coupled
 capacitors (C_1) from each drain to the opposite RF node supply the charge
 that the RF node would otherwise carry from one path into the next. An
 sg13_hv common-gate TIA on the 1.8 V rail absorbs the -Gm1 current and drives
@@ -22,25 +24,29 @@ a lumped 1.4:1 transformer of Q 10, tuned by a 5-bit cap_cmim bank.
                                       |  \            /  |                |                       |
                                       |   +---C_1---+    |           [ctune 5 b]             [det]--[cmp]--flag
                                       +-[SW_LB, C_F]-----+                                              |
-                                      +-[SW_Z, R_Z, C_Z]--tap = 0.9 vo(opposite side)                  vth
+                                      +-[SW_Z, C_R, SW_R, C_Z]--tap = 0.9 vo(own side)                 vth
  lo1..lo4 --[lobuf x4]-- every switch gate          [bias]-- vbn, vbp
 ```
 
 ## 1. Results
 
-The figures below come from `signoff run signoff/spoquad.toml` on the
-schematic of every block (no layout is drawn yet), at the three locked
-corners. The model, the sequencer and the extracted core are not built yet,
-so the rows that need them are listed in signoff/pending and have no figure.
+The figures below come from `signoff run signoff/spoquad.toml` and
+`signoff run signoff/fmod.toml` (the run of `make test` on commit 7de8795), at
+the three locked corners. The tx and step benches simulate the extracted
+netlist of the drawn core (capacitance only) with every other block as its
+schematic, and the mismatch run uses the core's schematic with the extracted
+wire loads of its main nets, as the specification holds that row on the
+schematic. The model, the sequencer and the datasheet are not built yet, so
+their rows are listed in signoff/pending and have no figure.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| main_tt, output at 8 MHz (dBm) | at least -2 | 2.19 | | | met, schematic |
-| pout_8m, output at 8 MHz (dBm) | at least -2 | 2.19 | -1.20 | 1.97 | met on the schematic, extracted core not drawn |
-| skirt_48m, 8 MHz over 48 MHz (dB) | at least 15 | 15.79 | 16.83 | 13.15 | missed at ff_hot, schematic |
-| power_typ, both rails (mW) | at most 60 | 50.94 | | | met, schematic |
-| pole_q, from the step fit | at most 1.5 | 0.64 | 0.51 | 0.65 | met, schematic |
-| mc_yield, samples kept of 20 | at least 0.95 | | 1.00 | | met, schematic |
+| main_tt, output at 8 MHz, lower sideband (dBm) | at least -2 | -1.72 | | | met, extracted |
+| pout_8m, output at 8 MHz, weaker sideband (dBm) | at least -2 | -1.72 | -6.16 | -1.13 | missed at ss_cold, extracted |
+| skirt_48m, 8 MHz over 48 MHz, upper side (dB) | at least 15 | 18.15 | 16.50 | 16.86 | met, extracted |
+| power_typ, both rails (mW) | at most 60 | 59.64 | | | met, extracted |
+| pole_q, from the step fit | at most 1.5 | 0.60 | 0.86 | 0.70 | met, extracted (both configurations) |
+| mc_yield, samples kept of 20 | at least 0.95 | | 0.60 | | missed, schematic core |
 | det_delta (dB) | at least 10 | 15.02 | 14.58 | 15.39 | met, schematic |
 | det_flags, of 2 | at least 2 | 2 | 2 | 2 | met, schematic |
 | driver_mu | at least 1 | 1.019 | 1.016 | 1.024 | met, schematic |
@@ -48,23 +54,66 @@ so the rows that need them are listed in signoff/pending and have no figure.
 | flat_5_10, model_8m, cim3, noise_48m | | | | | not built (model) |
 | testmode, seq_bench, seq_cases, seq_reset, flow_drc, flow_setup, flow_hold | | | | | not built (sequencer) |
 
-The project adds rows of its own for the design review. They are met on the
-schematic at every corner where they apply.
+The project adds rows of its own for the design review. The tx and step rows
+are judged on the extracted core.
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| sideband, wanted over image (dB) | at least 30 | 71.3 | 68.2 | 70.9 |
-| vi_budget, RF node at 8 MHz (mV) | at least 60 | 100.6 | | |
-| gm1_headroom, least V_DS - V_DSAT (V) | at least 0 | 0.052 | 0.035 | 0.118 |
-| hv_headroom, least V_DS - V_DSAT (V) | at least 0 | 0.426 | 0.623 | 0.356 |
-| fit_match, step fit error (%) | at most 5 | 0.71 | 2.45 | 0.67 |
-| gm1_vds_off, -Gm1 drain on the ramp (V) | at most 1.5 | 0.76 | 0.57 | 0.95 |
-| det_load, detector input (fF) | at most 50 | 20.8 | 20.6 | 21.2 |
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| sideband, wanted over image (dB) | at least 30 | 46.5 | 26.7 | 49.7 | missed at ss_cold |
+| balance, upper over lower sideband (dB) | -1 to 1 | 2.29 | -7.85 | 2.91 | missed |
+| tap_ratio, A_Z tap over own drain | 0.85 to 0.95 | 0.933 | 0.935 | 0.929 | met |
+| lo_gap, adjacent LO phases at 0.35 V (ps) | at least 0 | -10.6 | -7.9 | -8.1 | missed |
+| vi_budget, RF node at 8 MHz (mV) | at least 60 | 74.9 | | | met |
+| gm1_headroom, least V_DS - V_DSAT (V) | at least 0 | 0.065 | 0.079 | 0.084 | met |
+| hv_headroom, least V_DS - V_DSAT (V) | at least 0 | 0.505 | 0.740 | 0.383 | met |
+| fit_match, step fit error (%) | at most 5 | 0.91 | 2.35 | 0.60 | met |
+| gm1_vds_off, -Gm1 drain on the ramp (V) | at most 1.5 | 0.46 | 0.57 | 0.55 | met |
+| det_load, detector input (fF) | at most 50 | 20.8 | 20.6 | 21.2 | met |
 
-The step fit gives a natural frequency of 9.8 MHz at tt, 8.5 MHz at ss_cold
-and 13.6 MHz at ff_hot, and a 5-to-10 MHz droop of -1.0, -2.7 and +0.3 dB.
-These fitted droops are schematic figures from the step bench; the binding
-flat_5_10 row is judged on the model, which is not built yet.
+The same runs print the figures below, which gate nothing. The transistor
+CIM3 is the counter-IM3 at f_LO - 24 MHz of the 8 MHz record; the binding
+cim3 row is judged on the model.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| upper sideband at 8 MHz (dBm) | 0.57 | -6.16 | 1.77 |
+| lower sideband at 8 MHz (dBm) | -1.72 | 1.70 | -1.13 |
+| fitted natural frequency (MHz) | 10.6 | 9.7 | 10.9 |
+| fitted 5-to-10 MHz droop (dB) | -2.14 | -3.80 | -0.83 |
+| RF gain A, drain over RF node | 1.62 | 1.51 | 1.74 |
+| transistor CIM3 (dBc) | -32.8 | -40.4 | -33.4 |
+
+signoff/fmod.toml passes on its own: zero DRC errors, an LVS match of 102
+devices and 14 ports, capacitance extraction (2825 fF of wiring on a
+496 by 460 um cell), pole_q on the extracted core at every corner, and the
+planted layout slip caught by LVS. In signoff/spoquad.toml the planted
+divider slip is caught by tap_ratio. The schematic of the core gives the
+figures below in `signoff sim ... --schematic` runs, without wire loads.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| pout8_dbm, weaker sideband (dBm) | -3.67 | -5.20 | -2.36 |
+| upper, lower sideband at 8 MHz (dBm) | 5.17, -3.67 | 1.67, -5.20 | 4.17, -2.36 |
+| skirt, upper side (dB) | 20.8 | 21.6 | 17.3 |
+| pole Q, fitted natural frequency (MHz) | 1.20, 7.4 | 0.76, 14.4 | 1.13, 11.1 |
+| tap_ratio | 0.960 | 0.963 | 0.957 |
+| gm1_headroom (V) | -0.061 | -0.055 | 0.013 |
+| both rails (mW) | 60.97 | 38.36 | 88.52 |
+
+Without the wiring of the drawn core, four units of C_1 over-neutralise the RF
+node: the upper sideband is 6.5 to 8.8 dB stronger, -Gm1 leaves saturation on
+the upper-sideband swing, and the supply power at tt exceeds 60 mW. C_1 was
+sized on the extracted core (design notes, section 1.10), so the schematic of
+the core is not expected to meet the rows on its own.
+
+The crossed corners were run outside CI with `make crossed`. Detector,
+start-up, driver stability and the tune bench hold every row at ten crossings
+of process, passives, supply and temperature. The core's step, run on its
+schematic with estimated wire loads and three units of C_1, misses the skirt
+with ss transistors and bcs passives (12.0 dB) and with ff transistors at
+85 C and 1.08/1.62 V (12.6 dB), and the tank sits 150 MHz off the carrier
+where the passives cross the transistors, because the tune code follows the
+process corner. These cases are listed in signoff/pending.
 
 ## 2. Set-up
 
@@ -75,17 +124,24 @@ make typ     # the whole modulator at tt from bench I/Q tones: tx and step bench
 make test    # pytest of the measurement code, then signoff run on each configuration
 ```
 
-`make corners` runs the tx and step benches at the three corners, `make mc` the
-mismatch run at ss_cold and `make tune` writes the tune table
-(benches/tune_table.inc) from the tune bench. `.ci/run` installs the Python
-packages of requirements.txt, prints signoff/pending and runs `make test`.
+Both install the Python packages of requirements.txt first and draw the core
+(build/gds/spq_fmod.gds), because every bench simulates its extracted netlist.
+`make corners` runs the tx and step benches at the three corners, `make mc`
+the mismatch run at ss_cold, `make tune` writes the tune table
+(benches/tune_table.inc) from the tune bench, and `make crossed` runs benches
+at the crossed corners (BENCHES="step tx" for the core). `make layout` draws
+the core, `make png` renders doc/spq_fmod_layout.png from it, `make pex`
+extracts it and `make post` runs tx and step on the extracted core at the
+three corners. `.ci/run` checks that the tools are present, prints
+signoff/pending and runs `make test`.
 
 The required tools are signoff (the project's sign-off command), ngspice with
-the OSDI models of the IHP SG13G2 PDK under $PDK_ROOT, GNU make and Python 3
-with numpy, scipy and pytest. The last line of `signoff run` is its verdict.
-Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
-failed is listed in signoff/pending, and SIGNOFF FAIL means that something
-else failed.
+the OSDI models of the IHP SG13G2 PDK under $PDK_ROOT, KLayout with the PDK's
+PCells, Magic and Netgen (which signoff runs for extraction and LVS), GNU make
+and Python 3 with numpy, scipy and pytest. The last line of `signoff run` is
+its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is listed in signoff/pending, and SIGNOFF FAIL means
+that something else failed.
 
 ## 3. Files
 
@@ -94,29 +150,32 @@ The project is laid out as below.
 | Folder | Contents |
 |---|---|
 | cells | one hand-written SPICE subcircuit per block, and the top cell spoquad |
+| layout | KLayout script that draws spq_fmod, and its PNG writer |
 | benches | ngspice decks, their post scripts, the mc command bench and the generated tune table |
-| measure | single-bin DFT, envelope demodulation and pole fit (Python) |
-| scripts | tune table generator |
-| signoff | sign-off configuration, the locked limits and the pending list |
-| tests | pytest tests of the measurement code and the tune table generator |
-| doc | design review and design notes |
+| measure | single-bin DFT, envelope demodulation, pole fit and LO edge gap (Python) |
+| scripts | tune table generator, crossed-corner runner |
+| signoff | sign-off configurations, the locked limits and the pending list |
+| tests | pytest tests of the measurement code and the scripts, their inputs (cases) and the planted faults (faults) |
+| doc | design review, design notes and the layout plot |
 
 ## 4. CPU time
 
 Each figure is the time from the first to the last file of a run in
-build/signoff/spoquad/spec, taken from the same `signoff run`, which ran the
-benches eight at a time on an 8-core machine. Each ngspice run uses one
-thread, so the time is close to its CPU time.
+build/signoff, taken from the same run of `make test`, which ran the benches
+eight at a time on an 8-core machine. Each ngspice run uses one thread, so
+the time is close to its CPU time.
 
 | Bench | Runs | Minutes per run | Minutes in all |
 |---|---|---|---|
-| tx (two 0.4 us records) | 3 | 5.3 to 5.7 | 16.5 |
-| step (0.3 us) | 3 | 1.9 to 2.2 | 6.1 |
-| mc (sample and nominal step runs) | 20 | 3.6 | 71.1 |
-| startup | 3 | 1.2 to 2.3 | 5.3 |
-| det | 3 | 0.3 | 0.9 |
-| drvstab | 3 | under 0.1 | under 0.1 |
+| tx (three 0.35 us records, extracted core) | 3 | 27.7 to 32.2 | 87.8 |
+| mc (sample and nominal step runs, schematic core) | 20 | 3.4 | 68.1 |
+| step (0.15 us, extracted core), spoquad.toml | 3 | 3.5 to 3.8 | 10.9 |
+| step, fmod.toml | 3 | 3.6 | 10.8 |
+| planted divider slip (step at three corners) | 3 | 3.6 | 10.8 |
+| lobuf | 3 | 1.2 | 3.5 |
+| det, startup, drvstab | 9 | under 0.5 | 2.4 |
 
-The whole spec check took 806 s of wall time and about 100 CPU-minutes. A
-0.4 us record took 2.7 to 2.8 minutes under that load, against 2.5 minutes
-(149 s) when four records ran at once on an idle machine.
+The whole of `make test` took 41 minutes of wall time and 194 CPU-minutes
+(user plus sys). An extracted core takes three to four times as long to
+simulate as its schematic, because every finger of a multi-finger device is
+a device of its own and about 600 wiring capacitors are added.

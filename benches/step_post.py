@@ -19,15 +19,15 @@ SETTLED = 30e-9
 RECORD = ["rfout", "vi", "vo", "tap"]
 
 
-def fit_record(path: Path) -> polefit.Fit:
-    t, v = wrdata.read(path, RECORD)["rfout"]
+def fit_record(path: Path, record: dict | None = None) -> polefit.Fit:
+    t, v = (record or wrdata.read(path, RECORD))["rfout"]
     te, env = envelope.demodulate(t, v, F_LO)
     return polefit.fit_step(te, env, T_STEP, V_STEP)
 
 
-def carriers(path: Path) -> dict[str, complex]:
+def carriers(path: Path, record: dict | None = None) -> dict[str, complex]:
     """Settled carrier phasors at the RF node, the -Gm1 drain and the A_Z tap."""
-    record = wrdata.read(path, RECORD)
+    record = record or wrdata.read(path, RECORD)
     levels = {}
     for name in ("vi", "vo", "tap"):
         t, v = record[name]
@@ -57,8 +57,9 @@ def sideband_lines(fit: polefit.Fit) -> list[str]:
 def main() -> int:
     path = Path(os.environ.get("SIGNOFF_DIR", ".")) / "step.txt"
     try:
-        levels = carriers(path)
-        fit = fit_record(path)
+        record = wrdata.read(path, RECORD)
+        levels = carriers(path, record)
+        fit = fit_record(path, record)
     except MeasureError as error:
         print(f"step_post: {error}", file=sys.stderr)
         return 1

@@ -31,8 +31,9 @@ a lumped 1.4:1 transformer of Q 10, tuned by a 5-bit cap_cmim bank.
 ## 1. Results
 
 The figures below come from `signoff run signoff/spoquad.toml` and
-`signoff run signoff/fmod.toml` (the run of `make test` on commit 7de8795), at
-the three locked corners. The tx and step benches simulate the extracted
+`signoff run signoff/fmod.toml`, run by `.ci/run` on a clean clone of commit
+7de8795, at the three locked corners. An earlier run of `make test` on the
+same sources gave the same figures. The tx and step benches simulate the extracted
 netlist of the drawn core (capacitance only) with every other block as its
 schematic, and the mismatch run uses the core's schematic with the extracted
 wire loads of its main nets, as the specification holds that row on the
@@ -161,8 +162,8 @@ The project is laid out as below.
 ## 4. CPU time
 
 Each figure is the time from the first to the last file of a run in
-build/signoff, taken from the same run of `make test`, which ran the benches
-eight at a time on an 8-core machine. Each ngspice run uses one thread, so
+build/signoff, taken from the run of `make test` before the clean clone, which
+ran the benches eight at a time on an 8-core machine. Each ngspice run uses one thread, so
 the time is close to its CPU time.
 
 | Bench | Runs | Minutes per run | Minutes in all |
@@ -175,7 +176,10 @@ the time is close to its CPU time.
 | lobuf | 3 | 1.2 | 3.5 |
 | det, startup, drvstab | 9 | under 0.5 | 2.4 |
 
-The whole of `make test` took 41 minutes of wall time and 194 CPU-minutes
-(user plus sys). An extracted core takes three to four times as long to
+That run of `make test` took 41 minutes of wall time and 194 CPU-minutes
+(user plus sys). `.ci/run` on the clean clone took 48.5 minutes and
+223 CPU-minutes, with three other simulations running on the machine beside
+it, which is over the 200 CPU-minutes that CI may take and above the
+30 minutes it aims at. The tx records on the extracted core are most of it. An extracted core takes three to four times as long to
 simulate as its schematic, because every finger of a multi-finger device is
 a device of its own and about 600 wiring capacitors are added.

@@ -20,12 +20,8 @@ MISMATCH = re.compile(r"^(\.lib\s+\S+\s+\w+?)_mismatch\s*$", re.M)
 LEAF_CELL = re.compile(r"^\.include\s+cells/spq_\w+\.spice\s*$", re.I)
 CORE = re.compile(r"^\.subckt\s+spq_fmod\b.*?^\.ends\b[^\n]*", re.M | re.S | re.I)
 
-# Wire loads of the drawn core, from its capacitance extraction (fF to vss)
-CORE_WIRES = {
-    "vip": 83, "vin": 83, "vop": 243, "von": 243, "tapp": 278, "tapn": 278,
-    "czp1": 74, "czp2": 74, "czp3": 74, "czp4": 74, "czn1": 74, "czn2": 74, "czn3": 74, "czn4": 74,
-    "l1": 104, "l2": 104, "l3": 104, "l4": 104,
-}
+CAPACITOR = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.I)
+DEVICE = re.compile(r"^X\S*\s+(.*?)\s+(sg13_\w+|cap_cmim|rppd)\b", re.I)
 
 
 class BenchError(Exception):
@@ -52,18 +48,42 @@ def step_body() -> str:
                      for line in body)
 
 
+def core_nets(subckt: str) -> set[str]:
+    """Ports and device nets of a core subcircuit."""
+    lines = subckt.splitlines()
+    nets = set(lines[0].split()[2:])
+    for line in lines[1:]:
+        device = DEVICE.match(line.split(";")[0])
+        if device:
+            nets.update(device[1].split())
+    return nets
+
+
 def schematic_core(cells: str) -> str:
-    """The netlist with the core's schematic and its estimated wire loads in place of its layout.
+    """The netlist with the core's schematic and the drawn core's wiring in place of its layout.
 
     The specification holds the mismatch run on the schematic, and an extracted
-    core takes about four times as long to simulate.
+    core takes about four times as long to simulate. Every wiring capacitor of
+    the extraction is kept. One whose far end is a net that the schematic does
+    not name goes to vss, and one between two such nets is dropped.
     """
     schematic = CORE.search((ROOT / "cells" / "spq_fmod.spice").read_text())
-    if schematic is None or CORE.search(cells) is None:
+    drawn = CORE.search(cells)
+    if schematic is None or drawn is None:
         raise BenchError("spq_fmod is missing from its schematic or from the sample's netlist")
+    nets = core_nets(schematic[0])
+    wires = []
+    for line in drawn[0].splitlines():
+        capacitor = CAPACITOR.match(line)
+        if not capacitor:
+            continue
+        ends = [net if net in nets else "vss" for net in capacitor.group(1, 2)]
+        if ends[0] != ends[1]:
+            wires.append(f"XW{len(wires)} {ends[0]} {ends[1]} cparasitic c={capacitor[3]}")
+    if not wires:
+        raise BenchError("the netlist holds no wiring capacitors of the drawn core")
     body, end = schematic[0].rsplit("\n", 1)
-    wires = "\n".join(f"XW{net} {net} vss cparasitic c={value}f" for net, value in CORE_WIRES.items())
-    return CORE.sub(lambda _: f"{body}\n{wires}\n{end}", cells, count=1)
+    return CORE.sub(lambda _: "\n".join([body, *wires, end]), cells, count=1)
 
 
 def simulate(folder: Path, header: str, cells: str) -> Path:

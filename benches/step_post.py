@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from measure import MeasureError, envelope, polefit, wrdata  # noqa: E402
+from measure import MeasureError, envelope, in_phase_ratio, polefit, wrdata  # noqa: E402
 
 F_LO = 1448.5e6
 T_STEP = 20e-9
@@ -67,7 +67,7 @@ def main() -> int:
     # The tap follows the own drain in phase, so a negative ratio is a divider
     # returned to the wrong drain. These figures need no fit.
     print(f"gain_a = {abs(levels['vo'] / levels['vi']):.4g}")
-    print(f"tap_ratio = {(levels['tap'] / levels['vo']).real:.4g}")
+    print(f"tap_ratio = {in_phase_ratio(levels['tap'], levels['vo']):.4g}")
     if math.isfinite(fit.rms_error):
         print(f"fit_error_pct = {100 * fit.rms_error:.3g}")
 

@@ -48,19 +48,20 @@ XMmonn   mdn      mgn      0        0  sg13_lv_nmos  w=10u  l=0.13u  ng=1
 * Records
 * ------------------------------------------------------------------------------
 * The run starts from the operating point, which is near the periodic steady
-* state, so 100 ns settles it and 250 ns holds whole cycles of every tone. The
-* lower sideband takes I = sin and Q = cos.
+* state, so 100 ns settles it. The 125 ns window holds one period of the 8 MHz
+* tone and six of the 48 MHz tone, and tones 8 MHz apart fall in whole cycles.
+* The lower sideband takes I = sin and Q = cos.
 .control
-set upper = ( v(rfout) v(xtx.xfmod.vip) v(vdd) v(vdd18) i(vvdd) i(vvdd18) v(xtx.vop) v(xtx.von) v(xtx.drp) v(xtx.drn) @n.xmmonp.nsg13_lv_nmos[vdss] @n.xmmonn.nsg13_lv_nmos[vdss] @n.xtx.xtia.xm1.nsg13_hv_nmos[vdss] @n.xtx.xtia.xm2.nsg13_hv_nmos[vdss] v(xtx.xfmod.tapp) v(xtx.l1) v(xtx.l2) v(xtx.l3) v(xtx.l4) )
+set upper = ( v(rfout) v(xtx.xfmod.vip) v(vdd) v(vdd18) i(vvdd) i(vvdd18) v(xtx.vop) v(xtx.von) v(xtx.drp) v(xtx.drn) @n.xmmonp.nsg13_lv_nmos[vdss] @n.xmmonn.nsg13_lv_nmos[vdss] @n.xtx.xtia.xm1.nsg13_hv_nmos[vdss] @n.xtx.xtia.xm2.nsg13_hv_nmos[vdss] v(xtx.xfmod.tapp) )
 save $upper
-tran 10p 350n 0 10p
+tran 10p 225n 0 10p
 linearize
 wrdata tx8.txt $upper
 
 alterparam f_bb = 48e6
 reset
 save v(rfout)
-tran 10p 350n 0 10p
+tran 10p 225n 0 10p
 linearize v(rfout)
 wrdata tx48.txt v(rfout)
 
@@ -69,7 +70,7 @@ alterparam i_ph = 0
 alterparam q_ph = 90
 reset
 save v(rfout) v(xtx.xfmod.vip)
-tran 10p 350n 0 10p
+tran 10p 225n 0 10p
 linearize v(rfout) v(xtx.xfmod.vip)
 wrdata tx8lower.txt v(rfout) v(xtx.xfmod.vip)
 .endc

@@ -9,14 +9,13 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from measure import MeasureError, dft, edges, wrdata  # noqa: E402
+from measure import MeasureError, dft, in_phase_ratio, wrdata  # noqa: E402
 
 F_LO = 1448.5e6
 F_BB = 8e6
-WINDOW = (100e-9, 350e-9)
-SWITCH_ON_V = 0.35
+WINDOW = (100e-9, 225e-9)
 UPPER = ["rfout", "vi", "vdd", "vdd18", "i_vdd", "i_vdd18", "vop", "von", "drp", "drn",
-         "vdss1p", "vdss1n", "vdss3p", "vdss3n", "tap", "l1", "l2", "l3", "l4"]
+         "vdss1p", "vdss1n", "vdss3p", "vdss3n", "tap"]
 LOWER = ["rfout", "vi"]
 
 
@@ -59,8 +58,6 @@ def figures(folder: Path) -> dict[str, float]:
                    least(upper["von"][1] - upper["vdss1n"][1]))
     hv_room = min(least(upper["drp"][1] - upper["vop"][1] - upper["vdss3p"][1]),
                   least(upper["drn"][1] - upper["von"][1] - upper["vdss3n"][1]))
-    gates = [upper[name][1] for name in ("l1", "l2", "l3", "l4")]
-    gap = edges.phase_gap(upper["l1"][0], gates, SWITCH_ON_V, *WINDOW)
 
     return {
         "pout8_dbm": min(pout_upper, pout_lower),
@@ -74,11 +71,10 @@ def figures(folder: Path) -> dict[str, float]:
         "vi_mv": 1e3 * abs(vi),
         "vi_lower_mv": 1e3 * abs(bin_of(lower, "vi", F_LO - F_BB)),
         "gain_a": abs(vo) / abs(vi),
-        "tap_ratio": abs(tap) / abs(vo),
+        "tap_ratio": in_phase_ratio(tap, vo),
         "power_mw": 1e3 * float(np.mean(drawn[inside])),
         "gm1_room_v": gm1_room,
         "hv_room_v": hv_room,
-        "lo_gap_ps": 1e12 * gap,
     }
 
 

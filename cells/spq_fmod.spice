@@ -21,7 +21,7 @@ XCIQN  fqn    vss               cap_cmim      w=73u   l=73u    m=2
 * P side paths
 * ------------------------------------------------------------------------------
 * isolated input, SW_B and C_B
-XSBP1  fip    l4     cbp1  vss  sg13_lv_nmos  w=10u   l=0.13u  ng=2     ; 1.35 pF charged in one quarter period
+XSBP1  fip    l4     cbp1  vss  sg13_lv_nmos  w=10u   l=0.13u  ng=2     ; 0.95 pF charged in one quarter period
 XSBP2  fqn    l1     cbp2  vss  sg13_lv_nmos  w=10u   l=0.13u  ng=2
 XSBP3  fin    l2     cbp3  vss  sg13_lv_nmos  w=10u   l=0.13u  ng=2
 XSBP4  fqp    l3     cbp4  vss  sg13_lv_nmos  w=10u   l=0.13u  ng=2

@@ -15,7 +15,7 @@ XM3  stage2  stage1  vss  vss  sg13_lv_nmos  w=7.5u  l=0.13u  ng=2    ; taper of
 XM4  stage2  stage1  vdd  vdd  sg13_lv_pmos  w=16u   l=0.13u  ng=4    ; rise and fall delays match at tt
 
 * third stage
-XM5  stage3  stage2  vss  vss  sg13_lv_nmos  w=17u   l=0.13u  ng=4    ; 30 ps edges into the output gates
+XM5  stage3  stage2  vss  vss  sg13_lv_nmos  w=17u   l=0.13u  ng=4    ; taper of about 2.5 into the output stage
 XM6  stage3  stage2  vdd  vdd  sg13_lv_pmos  w=37u   l=0.13u  ng=8    ; a little strong, trims the pulse by 2 ps
 
 * output stage
@@ -24,7 +24,7 @@ XM6  stage3  stage2  vdd  vdd  sg13_lv_pmos  w=37u   l=0.13u  ng=8    ; a little
 * The pull-down is made strong (P/N 1.56) so the two delays nearly match,
 * and the chain leaves the pulse 1 to 7 ps narrower than at the input.
 XM7  out     stage3  vss  vss  sg13_lv_nmos  w=50u   l=0.13u  ng=10   ; matches the late fall, see above
-XM8  out     stage3  vdd  vdd  sg13_lv_pmos  w=78u   l=0.13u  ng=16   ; 33 ps rise into 0.38 pF at tt
+XM8  out     stage3  vdd  vdd  sg13_lv_pmos  w=78u   l=0.13u  ng=16   ; 44 ps rise (10 to 90 %) into the drawn core at tt
 
 * switch gate wiring
 XC1  out     vss                cparasitic    c=30f

@@ -88,8 +88,8 @@ tried, each with the tx bench at 8 and 48 MHz at ff_hot:
 
 The natural frequency moved from about 8 MHz at ss_cold to 14 MHz at ff_hot,
 because T = 4 R_Z C_Z was an absolute R C. With C_R (note 1.9) and the core
-of note 1.10 the extracted core gives 18.15, 16.50 and 16.86 dB at tt,
-ss_cold and ff_hot.
+of note 1.10 the extracted core gives 18.18, 16.54 and 16.87 dB at tt,
+ss_cold and ff_hot (tx bench).
 
 1.8 The fitted pole pair was one shifted pole
 ---------------------------------------------
@@ -160,7 +160,8 @@ current, so no bias trim was built.
 1.13 Output low at ss_cold (open)
 ---------------------------------
 The weaker sideband sets pout8_dbm, and at ss_cold the upper one misses
--2 dBm. Three attempts are recorded, each a tone run at ss_cold:
+-2 dBm. Three attempts are recorded, each a tone run at ss_cold with the
+0.35 us records of the time:
 
 .. list-table::
    :header-rows: 1
@@ -177,18 +178,94 @@ The weaker sideband sets pout8_dbm, and at ss_cold the upper one misses
 
 A bias trim for ss_cold was also tried in step fits (note 1.12): 21 replica
 units raised the fitted gain by 0.6 dB and A only to 1.51. The lower sideband
-is strong at ss_cold, so the loss is the passband's offset there, and the
-offset follows A and the ratio of MIM to device capacitance.
+is strong at ss_cold, so the loss is the passband's offset there. The offset
+follows the drain lag of note 1.16, and the lead and the extra C_1 tried
+against it (notes 1.17 and 1.18) either cost the gain or moved it further.
 
 1.14 Crossed corners of the core
 --------------------------------
-Step runs of the schematic core with the extracted wire loads, at the
-crossings, gave a skirt of 12.0 dB with ss transistors and bcs passives, and
-12.6 dB with ff transistors at 85 C and 1.08/1.62 V, where the output fell by
-about 5 dB. With ss transistors at -20 C and 1.32/1.98 V, A rose to 1.76 and
-the upper sideband was 4 dB stronger. The centre and the width of the
-passband still follow A and the ratio of MIM to transistor capacitance, which
-only a trim per die could hold.
+The step and c1loop benches were run on the extracted core at the ten
+crossings of scripts/crossed.py (``make crossed BENCHES="step c1loop"``). The
+table gives the fitted gain, upper skirt and Q, and the residual and
+conductance of one RF node with every switch open. Supplies are core/driver.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Gain (dB)
+     - Fitted skirt (dB)
+     - Q
+     - Residual (fF)
+     - Conductance (mS)
+   * - ss, wcs, -20 C, 1.32/1.98 V
+     - 12.73
+     - 28.2
+     - 0.72
+     - -233
+     - -5.4
+   * - ss, wcs, 85 C, 1.08/1.62 V
+     - -2.56
+     - 13.0
+     - 1.17
+     - +208
+     - -5.7
+   * - ff, bcs, 85 C, 1.08/1.62 V
+     - -1.84
+     - 12.3
+     - 0.53
+     - +264
+     - -2.5
+   * - ff, bcs, -20 C, 1.32/1.98 V
+     - 6.85
+     - 17.0
+     - 0.70
+     - -134
+     - -2.0
+   * - ss, bcs, -20 C, 1.08/1.62 V
+     - -1.00
+     - 12.1
+     - 0.55
+     - +217
+     - -2.1
+   * - ff, wcs, 85 C, 1.32/1.98 V
+     - no stable fit (5.05 % error)
+     - none
+     - none
+     - -74
+     - -6.2
+   * - sf, typ, 27 C, 1.20/1.80 V
+     - 5.60
+     - 18.3
+     - 0.58
+     - -46
+     - -4.2
+   * - fs, typ, 27 C, 1.20/1.80 V
+     - 5.56
+     - 17.2
+     - 0.62
+     - -21
+     - -3.9
+   * - ff, bcs, 85 C, 1.08/1.98 V
+     - 4.99
+     - 16.9
+     - 0.68
+     - -31
+     - -3.3
+   * - ss, wcs, -20 C, 1.32/1.62 V
+     - 4.18
+     - 14.2
+     - 0.58
+     - +29
+     - -4.8
+
+The gain spreads over 15 dB. Where the core supply is low, A falls, the
+residual turns well positive and the gain drops below 0 dB with a skirt near
+12 dB. Where it is high at ss, the node is over-neutralised and the
+regeneration of note 1.16 gives 12.7 dB. With ff transistors, wcs passives,
+85 C and the high supplies the step admits no stable fit. The tank sits
+150 MHz off the carrier where the passives cross the transistors, because
+the tune code follows the process corner.
 
 1.15 Non-overlapping LO phases and the C_1 loop
 -----------------------------------------------
@@ -199,8 +276,116 @@ with the overlapping buffer gave 0.63. While every switch is open the RF
 nodes hold only C_p and C_1, and the cross loop through C_1 and both -Gm1
 devices then has a gain of (A C_1 / (C_1 + C_p))^2, which is one exactly when
 (A - 1) C_1 = C_p, the condition that centres the passband. The overlapping
-buffer was kept, so adjacent phases still cross near 0.55 V, and the gap is
-open until the loop has margin in the gap as well.
+buffer was kept, so adjacent phases still cross near 0.55 V. The c1loop
+bench later showed that the open state also carries a negative conductance
+(note 1.16), so the gap stays closed until the loop has margin there.
+
+1.16 Drain lag turns C_1 into a negative conductance
+----------------------------------------------------
+The c1loop bench holds every switch open, as a gap between LO phases does,
+and measures one RF node at the carrier. On the extracted core the -Gm1
+drain lags its RF node by 11.7, 14.2 and 9.9 degrees at tt, ss_cold and
+ff_hot, because the drain (about 2 pF behind 1/g_m3 of about 25 ohm) settles
+slowly. The current of C_1 then has a real part, -omega C_1 A sin(phi), and
+the node shows -4.0, -5.1 and -3.2 mS beside a residual capacitance of -24,
++74 and -58 fF. This negative conductance is larger than the 1.4 mS of the
+isolated input, so the RF node regenerates. The gain, the centre of the
+passband and their spread over mismatch follow the lag, which is largest at
+ss_cold, and the open state that a gap creates is unstable (note 1.15).
+
+1.17 Lead at the -Gm1 gates (not adopted)
+-----------------------------------------
+The gate resistor and C_c form a high-pass whose lead is 1.6 degrees at
+10 kohm. Smaller resistors (rppd of 2 by 2 um and 4 by 2 um, about 300 and
+150 ohm) raised the lead to 6 to 8 and 11 to 14 degrees and cancelled the
+drain lag. Step fits of the schematic core with the 18 grounded wire loads
+that the mismatch run then used gave the figures below at tt, ss_cold and
+ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gate resistor
+     - Fitted balance (dB)
+     - Fitted gain (dB)
+     - Natural frequency (MHz)
+   * - 10 kohm (kept)
+     - 5.5, -11.2, 7.5
+     - 7.8, 5.3, 6.2
+     - 6.9, 9.5, 10.2
+   * - about 300 ohm
+     - 3.7, 2.0, 2.4
+     - -1.2, 0.3, -1.5
+     - 13.3, 10.3, 19.0
+   * - about 150 ohm
+     - 1.7, 2.5, 0.9
+     - -5.6, -5.9, -5.9
+     - 23.6, 13.5, 40.6
+
+With the lag cancelled the fitted balance stays within 3.7 dB (300 ohm) and
+2.5 dB (150 ohm) at every corner, against a spread of 18.7 dB at 10 kohm. But
+the regeneration goes and takes 6 to 13 dB of gain with it, and
+the pole pair moves up to 19 and 41 MHz at ff_hot. The core already draws
+59.6 mW of the 60 mW allowed, so the gain cannot be bought back with
+current, and the gate resistors stay at 10 kohm.
+
+1.18 More C_1 at ss_cold (not adopted)
+--------------------------------------
+A C_1 trim keyed by the process corner, as the tank code is, was tried on the
+schematic with the extracted wiring of the drawn core. At ss_cold, a quarter
+of a unit more (91 fF per side) took the fitted balance from -10.8 to
+-12.1 dB with Q 1.09, and half a unit more gave a step that admits no stable
+fit (9.4 % error). Extra C_1 adds to the negative conductance of note 1.16
+as well as to the neutralisation. A quarter of a unit less gave -9.0 dB
+and Q 0.81 at ss_cold but cost 1.2 dB of gain at tt. No trim was built.
+
+1.19 Mismatch run with the drawn core's wiring
+----------------------------------------------
+The mismatch run now puts every wiring capacitor of the extraction (590 of
+them, 2.8 pF) on the core's schematic, in place of 18 grounded loads copied
+by hand. With every switch open this schematic gives residuals of -80, +48
+and -136 fF against -24, +74 and -58 fF on the extracted core, so it sits a
+little nearer the slow mode. At ss_cold its nominal has Q 1.00, 4.88 dB of
+gain and -3.74 dB of droop, and 15 of 20 samples keep (0.75). Every sample
+fits. Four fall more than 1.5 dB below the nominal gain (2.0 to 3.3 dB) and
+one droops by 4.19 dB, because the regeneration of note 1.16 spreads the
+gain with a sigma of 0.96 dB.
+
+Sample 20, the lowest at 2.0 dB, was run again with parts of its mismatch
+switched off (the kit's mm_ok = 0 on the other devices). With only the lv
+devices mismatched its gain is 3.65 dB, with only the hv devices 4.51 dB and
+with only the passives 4.87 dB. Among the lv devices the reference of
+spq_bias alone takes the gain to 4.28 dB, the LO buffers alone to 5.19 dB,
+and the core's own switches and -Gm1 pair move it by under 0.03 dB. The
+parts add to less than the whole, because the regeneration amplifies every
+shift of the bias and of the drain lag together.
+
+Two changes of the core were run through the whole mismatch run at ss_cold,
+each on the schematic with the drawn core's wiring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Core
+     - Kept of 20
+     - Nominal gain, Q
+     - Gain sigma
+   * - as drawn
+     - 15 (0.75)
+     - 4.88 dB, 1.00
+     - 0.96 dB
+   * - C_1 a quarter unit smaller (note 1.18)
+     - 17 (0.85)
+     - 3.96 dB, 0.81
+     - 0.84 dB
+   * - gate resistors of about 300 ohm (note 1.17)
+     - 20 (1.00)
+     - -0.44 dB, 0.52
+     - 0.37 dB
+
+Only the core without regeneration holds the gain within 1.5 dB, and it
+gives up 5.3 dB of gain at ss_cold, which would take every corner below
+-2 dBm. Neither change was adopted.
 
 2. Benches and measurement
 ==========================
@@ -226,6 +411,19 @@ Unstable trial parameters overflowed the residual, so residuals are clipped
 inside the fit. The fit drifted to kappa near -1, a pole at s = 0, so Re
 kappa is held above -0.5. Coincident poles gave infinite residues, so poles
 closer than 1e-5 of the largest are moved apart.
+
+2.4 CPU time of the transmit records
+------------------------------------
+The three 0.35 us records of the extracted core took 88 CPU-minutes over
+the three corners, and CI took 194 to 223 CPU-minutes in all. The records now
+end at 225 ns, so the window is one 8 MHz period after 100 ns of settling.
+Read from the same 0.35 us records at tt and ss_cold, the 125 ns window moved
+the upper and lower 8 MHz outputs by 0.02 to 0.06 dB, the skirt by 0.04 dB and
+the image at ss_cold by 0.1 dB against the 250 ns window. The image at tt
+rose from 46.5 to 50.9 dB below the wanted tone, because what is left of the
+start-up transient weighs more in a shorter window. A step of 20 ps in place
+of 10 ps saved only 8 % of a step run and moved the fitted skirt by 1 dB, so
+the step stays at 10 ps.
 
 3. Driver and tank
 ==================
@@ -254,10 +452,10 @@ netlist parameters, so the transformer uses the number.
 drvstab now sinks the -Gm1 current of a replica copy of the core at each
 corner (13.7 mA per side at tt, 9.4 mA at ss_cold, 19.1 mA at ff_hot) and
 sweeps to 100 GHz. mu never turns up. Above about 30 GHz s12 s21 vanishes and
-mu tends to 1/|s22|, which falls towards 1 from above as the output port turns
+mu tends to ``1/|s22|``, which falls towards 1 from above as the output port turns
 reactive (1.0195 at 20 GHz, 1.0002 at 100 GHz at tt). mu_min keeps the
 10 MHz to 20 GHz range of its row, and a coupling margin, positive wherever
-(1 - |s11|^2)(1 - |s22|) > |s12 s21| (1 + |s11|), shows mu above 1 at every
+``(1 - |s11|^2)(1 - |s22|) > |s12 s21| (1 + |s11|)``, shows mu above 1 at every
 swept frequency. Its minimum, 15.5 dB at 1.26 GHz at tt, is inside the sweep.
 
 3.5 Tune plates
@@ -372,7 +570,7 @@ At a 1 um track pitch the four LO phases coupled 62 fF phase to phase. At
 The extracted core splits every multi-finger device into its fingers and adds
 about 600 wiring capacitors, and a step run took three to four times as long
 as on the schematic. The step record is now 0.15 us (step at 20 ns), the tx
-records 0.35 us (100 ns to settle), and the mismatch run, which the
-specification holds on the schematic, puts the schematic core back with the
-extracted wire loads of the main nets.
+records 0.225 us (note 2.4), and the mismatch run, which the
+specification holds on the schematic, puts the schematic core back with every
+wiring capacitor of the extraction (note 1.19).
 

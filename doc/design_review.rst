@@ -85,8 +85,9 @@ severity, the fix and the bench or run that covers it.
      - The planned CI came to about 255 CPU-minutes, 128 minutes on two
        cores.
      - high
-     - Records of 0.4 us and step runs of 0.3 us from the operating point,
-       tstep 10 ps, no shared results.
+     - Records from the operating point with tstep 10 ps and no shared
+       results: tx records of 0.225 us and step runs of 0.15 us on the
+       extracted core (design notes, sections 2.4 and 5.3).
      - CPU time of every bench in the README
    * - C1
      - The skirt budget rests on a 4 ns input pole that no part provides.
@@ -149,7 +150,7 @@ those runs, and the table gives what was done for each.
        moves the centre (note 1.10), and the gain lost when it is centred was
        partly won back with a wider -Gm1 at 13 mA. The tx bench runs both
        sidebands and pout8_dbm is the lower one. Not closed: the balance
-       follows A and the corner (see section 3).
+       follows the drain lag and the corner (notes 1.16 to 1.18, section 3).
      - tx bench, project row balance (within 1 dB) at every corner
    * - R12
      - Wiring on the A_Z tap and the C_Z plates pulls A_Z below 0.9.
@@ -164,17 +165,24 @@ those runs, and the table gives what was done for each.
      - Not done as proposed. A positive residual of 0.2 pF moves the
        passband centre by about 2 dB between the sidebands and costs gain
        (note 1.10), so C_1 is sized for gain and centre on the drawn core and
-       the slow mode is watched directly (note 1.11). The gap between LO
-       phases makes the C_1 loop marginal (note 1.15).
-     - pole_q and fit_match at every corner, on the schematic and the
-       extracted core; step at the crossing ss, -20 C, 1.32/1.98 V
+       the slow mode is watched directly (note 1.11). With every switch open
+       the residual is -24, +74 and -58 fF at tt, ss_cold and ff_hot, and the
+       drain lag adds a negative conductance (note 1.16).
+     - c1loop bench, project row c1_residual (at least 200 fF, unmet);
+       pole_q and fit_match at every corner, on the schematic and the
+       extracted core; step at the crossings
    * - R14
      - drvstab sank 9 mA per side and stopped at 20 GHz, where mu was still
        falling; the C_1 cross loop had no margin shown.
      - medium
      - drvstab takes the current of a -Gm1 replica at each corner and sweeps
-       until mu turns up. The C_1 loop gain is not built yet.
-     - drvstab at every corner; the C_1 loop is listed in signoff/pending
+       to 100 GHz (mu has no interior minimum, note 3.4). The C_1 loop is
+       shown in the state with every switch open, the one an LO gap gives,
+       by the residual capacitance and conductance of the RF node at the
+       carrier. There it regenerates at every corner (note 1.16), which is
+       why the LO phases overlap.
+     - drvstab at every corner; c1loop bench at every corner and at the
+       crossings
    * - R15
      - -Gm1 was 35 mV from triode at ss_cold, and the replica's hv device ran
        at half the TIA's current density.
@@ -186,28 +194,34 @@ those runs, and the table gives what was done for each.
    * - R16
      - Adjacent LO phases crossed at 0.55 V at the switch gates.
      - medium
-     - The middle stages of spq_lobuf are skewed so that the output rises
-       later than it falls.
-     - tx bench (lo_gap_ps at 0.35 V), project row lo_gap at every corner
+     - Not adopted. A skewed buffer opened the gap, but with every switch
+       open the C_1 loop regenerates (notes 1.15 and 1.16) and the core rang
+       at ss_cold, so the overlapping buffer stays.
+     - lobuf bench (lo_gap_ps at 0.35 V), project row lo_gap at every
+       corner, unmet
    * - R17
      - Open tune switches swung about 0.25 V around ground.
      - low
-     - Their plates return through rppd to the inverted code bit, so an open
-       switch sits at vdd.
+     - Their plates return through an rppd divider on the inverted code bit,
+       so an open switch sits at vdd/2 (note 3.5).
      - tune bench at every corner, tx at ff_hot (code 24 leaves three bits
        open)
 
 3. Open items
 =============
 
-R8 and R10 are closed for the locked corners: the skirt is 18.15, 16.50 and
-16.86 dB at tt, ss_cold and ff_hot on the extracted core. The crossings with
-ss transistors and bcs passives, and with ff transistors hot at the low
-supplies, still miss it on the schematic core.
+R8 and R10 are closed for the locked corners: the skirt is 18.18, 16.54 and
+16.87 dB at tt, ss_cold and ff_hot on the extracted core. At the crossings
+where the core supply is low with hot or mixed passives the fitted skirt of
+the drawn core is 12.1 to 13.0 dB, and with ff transistors, wcs passives,
+85 C and the high supplies its step admits no stable fit.
 
-R11 is open. The passband centre follows A and the ratio of MIM to device
-capacitance, so the sidebands are 2.3 dB apart at tt, 2.9 dB at ff_hot and
-7.9 dB at ss_cold, where the weaker upper sideband misses -2 dBm. R16 is
-open, because the gap that it asks for makes the C_1 loop ring at ss_cold
-(design notes, section 1.15), and the C_1 loop gain of R14 is not built.
-Each of these is listed in signoff/pending.
+R11, R13 and R16 are open, and so is the mismatch yield. The -Gm1 drain lags
+its RF node by 10 to 14 degrees, so C_1 adds a negative conductance of 3.2 to
+5.1 mS and the RF node regenerates (design notes, section 1.16). The
+sidebands are 2.35 dB apart at tt, 2.91 dB at ff_hot and 7.78 dB at ss_cold,
+where the weaker upper sideband misses -2 dBm. A lead at the -Gm1 gates
+holds the balance within 2.5 dB but takes 6 to 13 dB of gain, and more C_1
+at ss_cold moves the balance further (sections 1.17 and 1.18). The same
+regeneration spreads the gain over mismatch (section 1.19) and makes the
+open state of an LO gap unstable. Each of these is listed in signoff/pending.

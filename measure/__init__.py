@@ -23,3 +23,10 @@ def trace(t, x, minimum: int = 2) -> tuple[np.ndarray, np.ndarray]:
     if np.any(np.diff(t) <= 0):
         raise MeasureError("time is not strictly increasing")
     return t, x
+
+
+def in_phase_ratio(x: complex, reference: complex) -> float:
+    """Part of phasor x in phase with reference, over its magnitude; negative when inverted."""
+    if not (abs(reference) > 0 and np.isfinite(reference) and np.isfinite(x)):
+        raise MeasureError(f"no ratio of {x} to reference {reference}")
+    return float((x / reference).real)

@@ -52,6 +52,9 @@ NETLIST = """.subckt spq_bias vdd vss vbn vbp
 .subckt spq_fmod vdd vdd18 vss vbn bbip bbin bbqp bbqn l1 l2 l3 l4 vop von
 X0 vip l1 cfp1 vss sg13_lv_nmos w=5u l=0.13u
 C0 vip vss 1e-16
+C1 vop vin 8e-15
+C2 vip net_4_7 2e-17
+C3 net_4_7 net_5_8 3e-17
 .ends spq_fmod
 .subckt spq_tia vdd18 vss vop von drp drn
 .ends spq_tia
@@ -63,9 +66,22 @@ def test_core_schematic_replaces_the_layout():
     assert "C0 vip vss" not in text
     assert text.count(".subckt spq_fmod") == 1
     assert "XM1P" in text
-    assert "XWvip vip vss cparasitic" in text
-    assert text.index("XWvip") < text.index(".ends spq_fmod")
+    assert "XW0 vip vss cparasitic c=1e-16" in text
+    assert "XW1 vop vin cparasitic c=8e-15" in text
+    assert text.index("XW1") < text.index(".ends spq_fmod")
     assert ".subckt spq_bias" in text and ".subckt spq_tia" in text
+
+
+def test_wiring_to_an_unnamed_net_goes_to_vss():
+    text = mc.schematic_core(NETLIST)
+    assert "XW2 vip vss cparasitic c=2e-17" in text
+    assert "3e-17" not in text and "net_4_7" not in text
+
+
+def test_core_without_wiring_fails():
+    bare = "\n".join(line for line in NETLIST.splitlines() if not line.startswith("C"))
+    with pytest.raises(mc.BenchError):
+        mc.schematic_core(bare)
 
 
 def test_netlist_without_core_fails():

@@ -12,20 +12,11 @@ from measure import MeasureError
 F_LO = tx_post.F_LO
 PERIOD = 1 / F_LO
 STEP = 10e-12
-T = np.arange(0.0, 350e-9 + STEP / 2, STEP)
+T = np.arange(0.0, 225e-9 + STEP / 2, STEP)
 
 
 def tone(f, amplitude):
     return amplitude * np.cos(2 * np.pi * f * T)
-
-
-def gate(k, gap):
-    """LO phase k of 0 to 1.2 V with 30 ps edges, apart from its neighbours by gap at 0.35 V."""
-    phase = np.mod(T - (k - 1) * PERIOD / 4 + PERIOD / 2, PERIOD) - PERIOD / 2
-    slope = 1.2 / 30e-12
-    rise = 0.35 + (phase - gap / 2) * slope
-    fall = 0.35 - (phase - (PERIOD / 4 - gap / 2)) * slope
-    return np.clip(np.minimum(rise, fall), 0.0, 1.2)
 
 
 def write(path, columns):
@@ -33,10 +24,10 @@ def write(path, columns):
                               zip(T, np.array(columns).T)) + "\n")
 
 
-def records(folder, upper=0.25, lower=0.2, vop_dip=0.0, von_dip=0.0, gap=8e-12):
+def records(folder, upper=0.25, lower=0.2, vop_dip=0.0, von_dip=0.0, tap_sign=1.0):
     room = np.full(T.size, 0.3)
-    vop = 0.6 + tone(F_LO + 8e6, 0.17) - vop_dip * (np.abs(T - 300e-9) < 1e-9)
-    von = 0.6 - tone(F_LO + 8e6, 0.17) - von_dip * (np.abs(T - 200e-9) < 1e-9)
+    vop = 0.6 + tone(F_LO + 8e6, 0.17) - vop_dip * (np.abs(T - 200e-9) < 1e-9)
+    von = 0.6 - tone(F_LO + 8e6, 0.17) - von_dip * (np.abs(T - 150e-9) < 1e-9)
     rfout = (tone(F_LO + 8e6, upper) + tone(F_LO - 8e6, upper / 100)     # image 40 dB down
              + tone(F_LO - 24e6, upper / 31.62))                          # counter-IM3 30 dB down
     columns = [rfout,
@@ -45,8 +36,7 @@ def records(folder, upper=0.25, lower=0.2, vop_dip=0.0, von_dip=0.0, gap=8e-12):
                np.full(T.size, -5e-3), np.full(T.size, -20e-3),         # supply currents
                vop, von, np.full(T.size, 1.5), np.full(T.size, 1.5),    # drains
                room, room, room, room,                                  # vdss
-               0.9 * (vop - 0.6)]                                       # tap
-    columns += [gate(k, gap) for k in range(1, 5)]
+               tap_sign * 0.9 * (vop - 0.6)]                            # tap
     write(folder / "tx8.txt", columns)
     write(folder / "tx48.txt", [tone(F_LO + 48e6, upper / 10)])
     write(folder / "tx8lower.txt", [tone(F_LO - 8e6, lower), tone(F_LO - 8e6, 0.08)])
@@ -73,7 +63,6 @@ def test_known_record(tmp_path):
     assert values["power_mw"] == pytest.approx(1.2 * 5 + 1.8 * 20, rel=1e-6)
     assert values["gm1_room_v"] == pytest.approx(0.13, abs=1e-3)
     assert values["hv_room_v"] == pytest.approx(0.6 - 0.17, abs=1e-3)
-    assert values["lo_gap_ps"] == pytest.approx(8.0, abs=0.5)
 
 
 @pytest.mark.parametrize("upper, lower", [(0.25, 0.2), (0.2, 0.25)])
@@ -84,9 +73,9 @@ def test_output_takes_the_weaker_sideband(tmp_path, upper, lower):
     assert math.copysign(1, values["balance_db"]) == math.copysign(1, upper - lower)
 
 
-def test_overlap_is_negative(tmp_path):
-    records(tmp_path, gap=-6e-12)
-    assert tx_post.figures(tmp_path)["lo_gap_ps"] == pytest.approx(-6.0, abs=0.5)
+def test_tap_on_the_wrong_drain_is_negative(tmp_path):
+    records(tmp_path, tap_sign=-1.0)
+    assert tx_post.figures(tmp_path)["tap_ratio"] == pytest.approx(-0.9, rel=5e-3)
 
 
 @pytest.mark.parametrize("vop_dip, von_dip", [(0.2, 0.1), (0.1, 0.2)])

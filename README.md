@@ -30,24 +30,23 @@ a lumped 1.4:1 transformer of Q 10, tuned by a 5-bit cap_cmim bank.
 
 ## 1. Results
 
-The figures below come from `signoff run signoff/spoquad.toml` and
-`signoff run signoff/fmod.toml`, run by `.ci/run` on a clean clone of commit
-7de8795, at the three locked corners. An earlier run of `make test` on the
-same sources gave the same figures. The tx and step benches simulate the extracted
+The figures below come from `signoff sim` runs of each bench at the three
+locked corners on this commit's sources, which run the same decks as
+`signoff run`. The tx, step, c1loop and lobuf benches simulate the extracted
 netlist of the drawn core (capacitance only) with every other block as its
-schematic, and the mismatch run uses the core's schematic with the extracted
-wire loads of its main nets, as the specification holds that row on the
+schematic. The mismatch run puts the core's schematic back with every wiring
+capacitor of its extraction, as the specification holds that row on the
 schematic. The model, the sequencer and the datasheet are not built yet, so
 their rows are listed in signoff/pending and have no figure.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| main_tt, output at 8 MHz, lower sideband (dBm) | at least -2 | -1.72 | | | met, extracted |
-| pout_8m, output at 8 MHz, weaker sideband (dBm) | at least -2 | -1.72 | -6.16 | -1.13 | missed at ss_cold, extracted |
-| skirt_48m, 8 MHz over 48 MHz, upper side (dB) | at least 15 | 18.15 | 16.50 | 16.86 | met, extracted |
-| power_typ, both rails (mW) | at most 60 | 59.64 | | | met, extracted |
+| main_tt, output at 8 MHz, weaker sideband (dBm) | at least -2 | -1.72 | | | met, extracted |
+| pout_8m, output at 8 MHz, weaker sideband (dBm) | at least -2 | -1.72 | -6.10 | -1.13 | missed at ss_cold, extracted |
+| skirt_48m, 8 MHz over 48 MHz, upper side (dB) | at least 15 | 18.18 | 16.54 | 16.87 | met, extracted |
+| power_typ, both rails (mW) | at most 60 | 59.76 | | | met, extracted |
 | pole_q, from the step fit | at most 1.5 | 0.60 | 0.86 | 0.70 | met, extracted (both configurations) |
-| mc_yield, samples kept of 20 | at least 0.95 | | 0.60 | | missed, schematic core |
+| mc_yield, samples kept of 20 | at least 0.95 | | 0.75 | | missed, schematic core with extracted wiring |
 | det_delta (dB) | at least 10 | 15.02 | 14.58 | 15.39 | met, schematic |
 | det_flags, of 2 | at least 2 | 2 | 2 | 2 | met, schematic |
 | driver_mu | at least 1 | 1.019 | 1.016 | 1.024 | met, schematic |
@@ -55,16 +54,17 @@ their rows are listed in signoff/pending and have no figure.
 | flat_5_10, model_8m, cim3, noise_48m | | | | | not built (model) |
 | testmode, seq_bench, seq_cases, seq_reset, flow_drc, flow_setup, flow_hold | | | | | not built (sequencer) |
 
-The project adds rows of its own for the design review. The tx and step rows
-are judged on the extracted core.
+The project adds rows of its own for the design review. The tx, step and
+c1loop rows are judged on the extracted core.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| sideband, wanted over image (dB) | at least 30 | 46.5 | 26.7 | 49.7 | missed at ss_cold |
-| balance, upper over lower sideband (dB) | -1 to 1 | 2.29 | -7.85 | 2.91 | missed |
+| sideband, wanted over image (dB) | at least 30 | 50.95 | 26.84 | 49.05 | missed at ss_cold |
+| balance, upper over lower sideband (dB) | -1 to 1 | 2.35 | -7.78 | 2.91 | missed |
+| c1_residual, RF node with every switch open (fF) | at least 200 | -24.3 | 74.3 | -57.9 | missed |
 | tap_ratio, A_Z tap over own drain | 0.85 to 0.95 | 0.933 | 0.935 | 0.929 | met |
 | lo_gap, adjacent LO phases at 0.35 V (ps) | at least 0 | -10.6 | -7.9 | -8.1 | missed |
-| vi_budget, RF node at 8 MHz (mV) | at least 60 | 74.9 | | | met |
+| vi_budget, RF node at 8 MHz (mV) | at least 60 | 75.3 | | | met |
 | gm1_headroom, least V_DS - V_DSAT (V) | at least 0 | 0.065 | 0.079 | 0.084 | met |
 | hv_headroom, least V_DS - V_DSAT (V) | at least 0 | 0.505 | 0.740 | 0.383 | met |
 | fit_match, step fit error (%) | at most 5 | 0.91 | 2.35 | 0.60 | met |
@@ -73,16 +73,25 @@ are judged on the extracted core.
 
 The same runs print the figures below, which gate nothing. The transistor
 CIM3 is the counter-IM3 at f_LO - 24 MHz of the 8 MHz record; the binding
-cim3 row is judged on the model.
+cim3 row is judged on the model. The last two lines come from the c1loop
+bench, with every switch open.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| upper sideband at 8 MHz (dBm) | 0.57 | -6.16 | 1.77 |
-| lower sideband at 8 MHz (dBm) | -1.72 | 1.70 | -1.13 |
+| upper sideband at 8 MHz (dBm) | 0.62 | -6.10 | 1.78 |
+| lower sideband at 8 MHz (dBm) | -1.72 | 1.68 | -1.13 |
 | fitted natural frequency (MHz) | 10.6 | 9.7 | 10.9 |
 | fitted 5-to-10 MHz droop (dB) | -2.14 | -3.80 | -0.83 |
 | RF gain A, drain over RF node | 1.62 | 1.51 | 1.74 |
-| transistor CIM3 (dBc) | -32.8 | -40.4 | -33.4 |
+| transistor CIM3 (dBc) | -32.4 | -38.4 | -33.5 |
+| RF node conductance (mS) | -4.02 | -5.05 | -3.20 |
+| drain lag behind the RF node (degrees) | 11.7 | 14.2 | 9.9 |
+
+The negative conductance comes from the lag of the -Gm1 drain, which turns
+the neutralising C_1 into a partly resistive coupling, so the RF node
+regenerates. Its spread over the corners is why the sidebands part at
+ss_cold, why the gain spreads over mismatch, and why an LO gap would make the
+core ring (design notes, sections 1.16 to 1.19).
 
 signoff/fmod.toml passes on its own: zero DRC errors, an LVS match of 102
 devices and 14 ports, capacitance extraction (2825 fF of wiring on a
@@ -93,28 +102,30 @@ figures below in `signoff sim ... --schematic` runs, without wire loads.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| pout8_dbm, weaker sideband (dBm) | -3.67 | -5.20 | -2.36 |
-| upper, lower sideband at 8 MHz (dBm) | 5.17, -3.67 | 1.67, -5.20 | 4.17, -2.36 |
-| skirt, upper side (dB) | 20.8 | 21.6 | 17.3 |
+| pout8_dbm, weaker sideband (dBm) | -3.67 | -4.88 | -2.40 |
+| upper, lower sideband at 8 MHz (dBm) | 5.19, -3.67 | 1.71, -4.88 | 4.17, -2.40 |
+| skirt, upper side (dB) | 20.8 | 21.9 | 17.4 |
 | pole Q, fitted natural frequency (MHz) | 1.20, 7.4 | 0.76, 14.4 | 1.13, 11.1 |
 | tap_ratio | 0.960 | 0.963 | 0.957 |
 | gm1_headroom (V) | -0.061 | -0.055 | 0.013 |
-| both rails (mW) | 60.97 | 38.36 | 88.52 |
+| both rails (mW) | 61.07 | 38.53 | 88.59 |
 
 Without the wiring of the drawn core, four units of C_1 over-neutralise the RF
-node: the upper sideband is 6.5 to 8.8 dB stronger, -Gm1 leaves saturation on
+node: the upper sideband is 6.6 to 8.9 dB stronger, -Gm1 leaves saturation on
 the upper-sideband swing, and the supply power at tt exceeds 60 mW. C_1 was
 sized on the extracted core (design notes, section 1.10), so the schematic of
 the core is not expected to meet the rows on its own.
 
 The crossed corners were run outside CI with `make crossed`. Detector,
 start-up, driver stability and the tune bench hold every row at ten crossings
-of process, passives, supply and temperature. The core's step, run on its
-schematic with estimated wire loads and three units of C_1, misses the skirt
-with ss transistors and bcs passives (12.0 dB) and with ff transistors at
-85 C and 1.08/1.62 V (12.6 dB), and the tank sits 150 MHz off the carrier
-where the passives cross the transistors, because the tune code follows the
-process corner. These cases are listed in signoff/pending.
+of process, passives, supply and temperature. The drawn core's step and
+c1loop benches were run at the same crossings (design notes, section 1.14).
+Its fitted gain spreads from -2.6 to 12.7 dB, the fitted skirt falls to
+12.1 to 13.0 dB wherever the core supply is low with hot or mixed passives,
+and with ff transistors, wcs passives, 85 C and the high supplies the step
+admits no stable fit. The tank sits 150 MHz off the carrier where the
+passives cross the transistors, because the tune code follows the process
+corner. These cases are listed in signoff/pending.
 
 ## 2. Set-up
 
@@ -130,7 +141,7 @@ Both install the Python packages of requirements.txt first and draw the core
 `make corners` runs the tx and step benches at the three corners, `make mc`
 the mismatch run at ss_cold, `make tune` writes the tune table
 (benches/tune_table.inc) from the tune bench, and `make crossed` runs benches
-at the crossed corners (BENCHES="step tx" for the core). `make layout` draws
+at the crossed corners (BENCHES="step c1loop" for the core). `make layout` draws
 the core, `make png` renders doc/spq_fmod_layout.png from it, `make pex`
 extracts it and `make post` runs tx and step on the extracted core at the
 three corners. `.ci/run` checks that the tools are present, prints
@@ -153,7 +164,7 @@ The project is laid out as below.
 | cells | one hand-written SPICE subcircuit per block, and the top cell spoquad |
 | layout | KLayout script that draws spq_fmod, and its PNG writer |
 | benches | ngspice decks, their post scripts, the mc command bench and the generated tune table |
-| measure | single-bin DFT, envelope demodulation, pole fit and LO edge gap (Python) |
+| measure | single-bin DFT, envelope demodulation, pole fit and phasor ratio (Python) |
 | scripts | tune table generator, crossed-corner runner |
 | signoff | sign-off configurations, the locked limits and the pending list |
 | tests | pytest tests of the measurement code and the scripts, their inputs (cases) and the planted faults (faults) |

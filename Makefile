@@ -5,6 +5,7 @@ CONFIG   := signoff/spoquad.toml
 SIM      := signoff sim $(CONFIG)
 PYTHON   := python3
 CORNERS  := tt ss_cold ff_hot
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GDS      := build/gds/spq_fmod.gds
 DEPS     := build/deps.stamp
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
@@ -67,12 +68,19 @@ test: pytest signoff
 pytest: $(DEPS)
 	$(PYTHON) -m pytest -q
 
+# Both configurations run at once and their logs follow in turn, because the
+# drawn core's own configuration needs only three cores for four minutes.
 signoff: $(DEPS) $(GDS)
-	@for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue ;; esac; \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	@mkdir -p build/logs
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  (signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat build/logs/$$name.log; \
+	  [ "$$(cat build/logs/$$name.status)" = 0 ] || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build

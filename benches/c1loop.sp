@@ -17,7 +17,9 @@ Spoquad C_1 cross loop with every switch open
 * With every LO pin low every mixer and feedback switch is open, the state of
 * a gap between adjacent phases. The RF nodes then hold only their own
 * capacitance and C_1, and the cross loop through both -Gm1 devices stands
-* alone.
+* alone. The RF nodes and the plates behind the open switches have no DC path
+* but leakage, so the operating point needs gmin stepping. They settle 7 to
+* 11 mV below the 0.15 V common mode that they hold while switching (tt).
 Vvdd     vdd      0        {vdd}
 Vvdd18   vdd18    0        {vdd18}
 Vbb      bbs      0        {bb_cm}

@@ -179,7 +179,7 @@ The weaker sideband sets pout8_dbm, and at ss_cold the upper one misses
 A bias trim for ss_cold was also tried in step fits (note 1.12): 21 replica
 units raised the fitted gain by 0.6 dB and A only to 1.51. The lower sideband
 is strong at ss_cold, so the loss is the passband's offset there. The offset
-follows the drain lag of note 1.16, and the lead and the extra C_1 tried
+follows the drain lag of note 1.16, and the phase lead and the extra C_1 tried
 against it (notes 1.17 and 1.18) either cost the gain or moved it further.
 
 1.14 Crossed corners of the core
@@ -293,9 +293,9 @@ isolated input, so the RF node regenerates. The gain, the centre of the
 passband and their spread over mismatch follow the lag, which is largest at
 ss_cold, and the open state that a gap creates is unstable (note 1.15).
 
-1.17 Lead at the -Gm1 gates (not adopted)
------------------------------------------
-The gate resistor and C_c form a high-pass whose lead is 1.6 degrees at
+1.17 Phase lead at the -Gm1 gates (not adopted)
+-----------------------------------------------
+The gate resistor and C_c form a high-pass whose phase lead is 1.6 degrees at
 10 kohm. Smaller resistors (rppd of 2 by 2 um and 4 by 2 um, about 300 and
 150 ohm) raised the lead to 6 to 8 and 11 to 14 degrees and cancelled the
 drain lag. Step fits of the schematic core with the 18 grounded wire loads
@@ -423,7 +423,9 @@ the image at ss_cold by 0.1 dB against the 250 ns window. The image at tt
 rose from 46.5 to 50.9 dB below the wanted tone, because what is left of the
 start-up transient weighs more in a shorter window. A step of 20 ps in place
 of 10 ps saved only 8 % of a step run and moved the fitted skirt by 1 dB, so
-the step stays at 10 ps.
+the step stays at 10 ps. With the shorter records, and the two sign-off
+configurations run at once, .ci/run took 28.1 minutes and 179.8 CPU-minutes
+on a clean clone.
 
 3. Driver and tank
 ==================

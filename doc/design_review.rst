@@ -220,7 +220,7 @@ R11, R13 and R16 are open, and so is the mismatch yield. The -Gm1 drain lags
 its RF node by 10 to 14 degrees, so C_1 adds a negative conductance of 3.2 to
 5.1 mS and the RF node regenerates (design notes, section 1.16). The
 sidebands are 2.35 dB apart at tt, 2.91 dB at ff_hot and 7.78 dB at ss_cold,
-where the weaker upper sideband misses -2 dBm. A lead at the -Gm1 gates
+where the weaker upper sideband misses -2 dBm. A phase lead at the -Gm1 gates
 holds the balance within 2.5 dB but takes 6 to 13 dB of gain, and more C_1
 at ss_cold moves the balance further (sections 1.17 and 1.18). The same
 regeneration spreads the gain over mismatch (section 1.19) and makes the

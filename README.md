@@ -31,8 +31,8 @@ a lumped 1.4:1 transformer of Q 10, tuned by a 5-bit cap_cmim bank.
 ## 1. Results
 
 The figures below come from `signoff sim` runs of each bench at the three
-locked corners on this commit's sources, which run the same decks as
-`signoff run`. The tx, step, c1loop and lobuf benches simulate the extracted
+locked corners, and `.ci/run` on a clean clone of commit 644d508 gave the same
+figures (section 4). The tx, step, c1loop and lobuf benches simulate the extracted
 netlist of the drawn core (capacitance only) with every other block as its
 schematic. The mismatch run puts the core's schematic back with every wiring
 capacitor of its extraction, as the specification holds that row on the
@@ -172,25 +172,26 @@ The project is laid out as below.
 
 ## 4. CPU time
 
-Each figure is the time from the first to the last file of a run in
-build/signoff, taken from the run of `make test` before the clean clone, which
-ran the benches eight at a time on an 8-core machine. Each ngspice run uses one thread, so
-the time is close to its CPU time.
+`.ci/run` on a clean clone of commit 644d508, with HOME an empty folder and
+nothing else running on an 8-core machine, took 28.1 minutes of wall time and
+179.8 CPU-minutes (user plus sys). Its two sign-off runs gave the same
+figures as section 1: SIGNOFF PASS for fmod and SIGNOFF OPEN for spoquad, with
+everything that failed listed in signoff/pending. Each figure below is the
+time from the first to the last file of a run in build/signoff. The two
+configurations run at once, and each ngspice run uses one thread, so the time
+is close to its CPU time with every core busy.
 
 | Bench | Runs | Minutes per run | Minutes in all |
 |---|---|---|---|
-| tx (three 0.35 us records, extracted core) | 3 | 27.7 to 32.2 | 87.8 |
-| mc (sample and nominal step runs, schematic core) | 20 | 3.4 | 68.1 |
-| step (0.15 us, extracted core), spoquad.toml | 3 | 3.5 to 3.8 | 10.9 |
-| step, fmod.toml | 3 | 3.6 | 10.8 |
-| planted divider slip (step at three corners) | 3 | 3.6 | 10.8 |
-| lobuf | 3 | 1.2 | 3.5 |
-| det, startup, drvstab | 9 | under 0.5 | 2.4 |
+| mc (sample and nominal step runs, schematic core with extracted wiring) | 20 | 3.4 to 5.7 | 84.4 |
+| tx (three 0.225 us records, extracted core) | 3 | 20.1 to 22.7 | 63.1 |
+| step, fmod.toml | 3 | 5.5 to 5.8 | 17.1 |
+| planted divider slip (step at three corners) | 3 | 4.0 to 4.3 | 12.4 |
+| step (0.15 us, extracted core), spoquad.toml | 3 | 4.0 to 4.1 | 12.3 |
+| lobuf | 3 | 1.4 | 4.1 |
+| det, startup, drvstab, c1loop | 12 | under 0.5 | 3.0 |
 
-That run of `make test` took 41 minutes of wall time and 194 CPU-minutes
-(user plus sys). `.ci/run` on the clean clone took 48.5 minutes and
-223 CPU-minutes, with three other simulations running on the machine beside
-it, which is over the 200 CPU-minutes that CI may take and above the
-30 minutes it aims at. The tx records on the extracted core are most of it. An extracted core takes three to four times as long to
-simulate as its schematic, because every finger of a multi-finger device is
-a device of its own and about 600 wiring capacitors are added.
+An extracted core takes three to four times as long to simulate as its
+schematic, because every finger of a multi-finger device is a device of its
+own and about 600 wiring capacitors are added. The tx records were cut from
+0.35 to 0.225 us for this reason (design notes, section 2.4).

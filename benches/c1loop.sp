@@ -8,7 +8,6 @@ Spoquad C_1 cross loop with every switch open
 * ------------------------------------------------------------------------------
 * Settings
 * ------------------------------------------------------------------------------
-.param f_lo  = 1448.5e6
 .param bb_cm = 0.15
 
 * ------------------------------------------------------------------------------
@@ -62,7 +61,7 @@ Iprobe   xtx.xfmod.vin  xtx.xfmod.vip  dc 0 ac 1
 ac lin 1 1448.5meg 1448.5meg
 let vd     = v(xtx.xfmod.vip) - v(xtx.xfmod.vin)
 let y_side = 2 / vd
-let c_side = imag(y_side) / (2 * pi * 1448.5e6)
+let c_side = imag(y_side) / (2 * pi * real(frequency))
 let g_side = real(y_side)
 let a_open = -(v(xtx.vop) - v(xtx.von)) / vd
 let c_res_ff  = c_side * 1e15

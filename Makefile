@@ -10,7 +10,7 @@ GDS      := build/gds/spq_fmod.gds
 DEPS     := build/deps.stamp
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: typ corners mc tune crossed layout png pex post test pytest signoff clean
+.PHONY: typ corners mc tune crossed model testmode datasheet layout png pex post test pytest signoff clean
 
 # ------------------------------------------------------------------------------
 # Python packages the benches import
@@ -39,6 +39,17 @@ tune: $(DEPS)
 
 crossed: $(DEPS) $(GDS)
 	$(PYTHON) scripts/crossed.py -j 2 $(BENCHES)
+
+# ------------------------------------------------------------------------------
+# Real-number model, fitted at each corner
+# ------------------------------------------------------------------------------
+# Each corner's fit is kept as model/params_CORNER.txt, which the sequencer
+# bench and the noise bench read.
+model: $(DEPS) $(GDS)
+	for corner in $(CORNERS); do \
+	  $(SIM) model --corner $$corner --out build/model/$$corner; \
+	  cp build/model/$$corner/spec/model/$$corner/params.txt model/params_$$corner.txt || exit 1; \
+	done
 
 # ------------------------------------------------------------------------------
 # Filter-modulator core, drawn, extracted and simulated again

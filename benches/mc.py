@@ -4,28 +4,23 @@
 # ==============================================================================
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from measure import MeasureError  # noqa: E402
+from benches.decks import BenchError, body, run_all, write  # noqa: E402
 from benches.step_post import figure_lines, fit_record  # noqa: E402
 
 Q_MAX = 1.5
 GAIN_SPREAD_DB = 1.5
 DROOP_MAX_DB = 4.0
 MISMATCH = re.compile(r"^(\.lib\s+\S+\s+\w+?)_mismatch\s*$", re.M)
-LEAF_CELL = re.compile(r"^\.include\s+cells/spq_\w+\.spice\s*$", re.I)
 CORE = re.compile(r"^\.subckt\s+spq_fmod\b.*?^\.ends\b[^\n]*", re.M | re.S | re.I)
 
 CAPACITOR = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.I)
 DEVICE = re.compile(r"^X\S*\s+(.*?)\s+(sg13_\w+|cap_cmim|rppd)\b", re.I)
-
-
-class BenchError(Exception):
-    """A simulation or file fault that stops the run."""
 
 
 def nominal_header(text: str) -> str:
@@ -34,18 +29,6 @@ def nominal_header(text: str) -> str:
     if count == 0:
         raise BenchError("the header names no mismatch section, so no nominal can be made")
     return swapped
-
-
-def step_body() -> str:
-    """The step bench without its title line, end card and leaf cells, includes made absolute.
-
-    The leaf cells come from the sample's own netlist instead.
-    """
-    lines = (ROOT / "benches" / "step.sp").read_text().splitlines()[1:]
-    body = [line for line in lines
-            if line.strip().lower() != ".end" and not LEAF_CELL.match(line)]
-    return "\n".join(re.sub(r"^\.include\s+(\S+)", lambda m: f".include {ROOT / m[1]}", line)
-                     for line in body)
 
 
 def core_nets(subckt: str) -> set[str]:
@@ -87,16 +70,7 @@ def schematic_core(cells: str) -> str:
 
 
 def simulate(folder: Path, header: str, cells: str) -> Path:
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "step.sp"
-    deck.write_text(f"* mismatch step run\n{header}\n{cells}\n{step_body()}\n.end\n")
-    log = folder / "step.log"
-    with log.open("w") as out:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
-                              stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if done.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b|timestep too small", text):
-        raise BenchError(f"ngspice failed in {folder}, see {log}")
+    run_all([write(folder, "step", "mismatch step run", header, cells, body("step.sp", cells))])
     return folder / "step.txt"
 
 

@@ -427,6 +427,20 @@ the step stays at 10 ps. With the shorter records, and the two sign-off
 configurations run at once, .ci/run took 28.1 minutes and 179.8 CPU-minutes
 on a clean clone.
 
+2.5 Merged fingers of the extracted core
+----------------------------------------
+The extracted core lists each finger of a multi-finger device as a device of
+its own, 205 transistors in all. The command benches (tx, step, model and the
+core's own step in signoff/fmod.toml) now simulate one device of
+multiplicity m for each set of fingers with the same model, size and four
+nets, drain and source in either order, with the fingers' mean junction areas
+and perimeters. That leaves 50 transistors and the same circuit. A step run
+at tt took 2.0 in place of 4.1 CPU-minutes and gave the same fit to five
+digits (Q 0.60403 against 0.60404, fitted gain 5.52105 against 5.52104 dB),
+and the tx bench at tt printed every figure as before to four digits. The
+mismatch run keeps the schematic core, where fingers are one device already,
+because copies made with m share one mismatch draw.
+
 3. Driver and tank
 ==================
 
@@ -575,4 +589,47 @@ as on the schematic. The step record is now 0.15 us (step at 20 ns), the tx
 records 0.225 us (note 2.4), and the mismatch run, which the
 specification holds on the schematic, puts the schematic core back with every
 wiring capacitor of the extraction (note 1.19).
+
+6. Model
+========
+
+6.1 Compression at the step's level (not adopted)
+-------------------------------------------------
+The per-rail cubic of the model is fitted to the counter-IM3 of the
+transistors' 8 MHz record. A first model raised its gain until the
+compressed output at the step's settled level equalled the fitted gain,
+since a cubic compresses a level held on one rail by c3 A^2 and a rotating
+tone by only three quarters of that. The model bench gave model minus
+transistors at 8 MHz, upper and lower sideband, of +0.33 and +0.84 dB at tt
+and +1.34 and +0.13 dB at ss_cold, where model_8m missed. At tt the linear
+fit alone already gave the transistors' upper tone (0.62 dBm against
+0.62 dBm), so the step carries none of the extra compression that the cubic
+puts on it, and the cubic fitted to the counter-IM3 overstates the
+compression of the fundamental. The fitted gain is now the model's
+small-signal gain, which gave -0.60 and -0.09 dB at tt, +0.39 and -0.83 dB at
+ss_cold and -0.27 and -0.44 dB at ff_hot.
+
+6.2 One level for the compression
+---------------------------------
+The cubic is fitted at the one level of the 8 MHz record, 0.2 V peak
+differential, and not from a sweep of the baseband level on transistors,
+because each further record of the extracted core costs about 3 CPU-minutes
+a corner. The model's CIM3 therefore equals the transistors' counter-IM3 at
+that level by construction (-32.4, -38.3 and -33.5 dBc at tt, ss_cold and
+ff_hot), and only its change with level is the model's own.
+
+6.3 Flatness at ss_cold (open)
+------------------------------
+flat_5_10 is -1.83, -3.49 and -0.72 dB at tt, ss_cold and ff_hot. At ss_cold
+the fitted loss term is -0.13 + 1.21j, whose imaginary part moves the
+passband about 8 MHz below the carrier, as the transistors' balance of
+-7.78 dB there shows, so the upper sideband droops by 10 MHz. The attempts
+are listed below.
+
+6.4 Icarus
+----------
+Under Icarus 13 a case statement over strings stopped with an operand width
+error, and a string parameter could not be passed down to an instance, so the model reads its
+parameter file through if-else compares and the benches name the file in a
+macro.
 

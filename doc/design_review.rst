@@ -52,7 +52,8 @@ severity, the fix and the bench or run that covers it.
        f_LO + f_BB read only the image.
      - medium
      - Pin-to-phase table with lo2 on bbqn for the P side.
-     - tx bench, project row sideband at every corner
+     - tx bench, project row sideband at every corner; the planted Q-pair
+       swap, which model_8m catches
    * - R5
      - With cross-coupling the hv device needed three times the -Gm1
        overdrive, and vo fell to 0.32 V at ss_cold.
@@ -73,8 +74,9 @@ severity, the fix and the bench or run that covers it.
        voltage it sees on rfout.
      - medium
      - The det bench feeds a 50 ohm terminated node from 50 ohm, with one vth
-       (0.12 V) for every corner.
-     - det bench at every corner
+       (0.12 V) for every corner, and the testmode bench uses the same vth on
+       rfout.
+     - det bench at every corner, testmode bench at tt
    * - R8
      - At ff_hot with MIM 10 % low the natural frequency rises and the skirt
        falls to 15.25 dB.
@@ -87,7 +89,8 @@ severity, the fix and the bench or run that covers it.
      - high
      - Records from the operating point with tstep 10 ps and no shared
        results: tx records of 0.225 us and step runs of 0.15 us on the
-       extracted core (design notes, sections 2.4 and 5.3).
+       extracted core, whose parallel fingers are merged into one device
+       each (design notes, sections 2.4, 2.5 and 5.3).
      - CPU time of every bench in the README
    * - C1
      - The skirt budget rests on a 4 ns input pole that no part provides.

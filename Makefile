@@ -8,6 +8,7 @@ CORNERS  := tt ss_cold ff_hot
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GDS      := build/gds/spq_fmod.gds
 DEPS     := build/deps.stamp
+RUN      := build/signoff/spoquad
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .PHONY: typ corners mc tune crossed model testmode datasheet layout png pex post test pytest signoff clean
@@ -50,6 +51,18 @@ model: $(DEPS) $(GDS)
 	  $(SIM) model --corner $$corner --out build/model/$$corner; \
 	  cp build/model/$$corner/spec/model/$$corner/params.txt model/params_$$corner.txt || exit 1; \
 	done
+
+# ------------------------------------------------------------------------------
+# Test mode, the sequencer through d_cosim on the whole modulator
+# ------------------------------------------------------------------------------
+testmode: $(DEPS) $(GDS)
+	$(SIM) testmode --corner tt
+
+# ------------------------------------------------------------------------------
+# Datasheet from the last sign-off run
+# ------------------------------------------------------------------------------
+datasheet: $(DEPS)
+	$(PYTHON) scripts/datasheet.py --run $(RUN)
 
 # ------------------------------------------------------------------------------
 # Filter-modulator core, drawn, extracted and simulated again

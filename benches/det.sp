@@ -60,6 +60,7 @@ XCwd     det      0        cparasitic  c=20f
 .control
 save v(vdd) v(det) v(flag) v(vth) i(vsense)
 tran 10p 1050n 0 30p
+wrdata det.txt v(det) v(vth) v(flag)
 
 * levels, each over the last 100 ns of its interval
 meas tran det_idle      avg  v(det)     from=50n   to=150n

@@ -6,6 +6,7 @@ import math
 import os
 import subprocess
 import sys
+import warnings
 from pathlib import Path
 
 import numpy as np
@@ -80,7 +81,9 @@ def envelope_tone(path: Path, f: float) -> complex:
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
     try:
-        table = np.loadtxt(path, ndmin=2)
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore", UserWarning)
+            table = np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise MeasureError(f"{path}: {error}") from None
     if table.shape[1] != 3 or table.shape[0] < 16 or not np.all(np.isfinite(table)):

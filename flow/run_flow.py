@@ -234,7 +234,7 @@ def main() -> int:
         print(f"flow CPU time {used.ru_utime + used.ru_stime:.1f} s "
               f"(user {used.ru_utime:.1f} s, sys {used.ru_stime:.1f} s)")
     print("violations by kind: " + ", ".join(f"{kind} {count}" for kind, count in result["parts"].items()))
-    print(f"chip-level density markers, not counted: {result['density']}")
+    print(f"density_markers = {result['density']}")
     print(f"violations = {result['violations']}")
     print(f"setup_ns = {result['setup_ns']:.2f}")
     print(f"hold_ns = {result['hold_ns']:.2f}")

@@ -31,13 +31,13 @@ a lumped 1.4:1 transformer of Q 10, tuned by a 5-bit cap_cmim bank.
 ## 1. Results
 
 The figures below come from `signoff sim` runs of each bench at the three
-locked corners, and `.ci/run` on a clean clone of commit 644d508 gave the same
-figures (section 4). The tx, step, c1loop and lobuf benches simulate the extracted
-netlist of the drawn core (capacitance only) with every other block as its
-schematic. The mismatch run puts the core's schematic back with every wiring
-capacitor of its extraction, as the specification holds that row on the
-schematic. The model, the sequencer and the datasheet are not built yet, so
-their rows are listed in signoff/pending and have no figure.
+locked corners, and `.ci/run` on a clean clone gave the same figures
+(section 6). The tx, step, model, c1loop and lobuf benches simulate the
+extracted netlist of the drawn core (capacitance only) with every other block
+as its schematic. The mismatch run puts the core's schematic back with every
+wiring capacitor of its extraction, as the specification holds that row on
+the schematic. The model rows come from the real-number model, fitted at each
+corner to that corner's transistor runs (section 2).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -49,10 +49,19 @@ their rows are listed in signoff/pending and have no figure.
 | mc_yield, samples kept of 20 | at least 0.95 | | 0.75 | | missed, schematic core with extracted wiring |
 | det_delta (dB) | at least 10 | 15.02 | 14.58 | 15.39 | met, schematic |
 | det_flags, of 2 | at least 2 | 2 | 2 | 2 | met, schematic |
-| driver_mu | at least 1 | 1.019 | 1.016 | 1.024 | met, schematic |
-| bias_start (uA) | 5 to 100 | 26.1 | 20.0 | 34.3 | met, schematic |
-| flat_5_10, model_8m, cim3, noise_48m | | | | | not built (model) |
-| testmode, seq_bench, seq_cases, seq_reset, flow_drc, flow_setup, flow_hold | | | | | not built (sequencer) |
+| driver_mu | at least 1 | 1.019 | 1.016 | 1.024 | met, extracted core as the TIA input |
+| bias_start (uA) | 5 to 100 | 26.1 | 20.0 | 34.3 | met, extracted core as the load |
+| flat_5_10, 10 MHz over 5 MHz (dB) | -3 to 3 | -1.83 | -3.49 | -0.72 | missed at ss_cold, model |
+| model_8m, model minus transistors at 8 MHz (dB) | -1 to 1 | -0.60 | 0.39 | -0.27 | met, model against extracted |
+| cim3, stretch (dBc) | at most -40 | -32.4 | -38.3 | -33.5 | missed, model |
+| seq_bench, failures | at most 0 | 0 | | | met, logic |
+| seq_cases, cases run | at least 3 | 4 | | | met, logic |
+| seq_reset, unknown outputs after reset | at most 0 | 0 | | | met, logic |
+| flow_drc, violations | at most 0 | 0 | | | met, routed sequencer |
+| flow_setup, worst setup slack (ns) | at least 0 | 4.58 | | | met, routed sequencer |
+| flow_hold, worst hold slack (ns) | at least 0 | 0.12 | | | met, routed sequencer |
+| testmode, pass bits of 2 | at least 2 | 2 | | | met, extracted |
+| noise_48m, stretch, .noise estimate (dBc/Hz) | at most -150 | -167.8 | -162.0 | -168.8 | met, estimate on extracted |
 
 The project adds rows of its own for the design review. The tx, step and
 c1loop rows are judged on the extracted core.
@@ -127,7 +136,110 @@ admits no stable fit. The tank sits 150 MHz off the carrier where the
 passives cross the transistors, because the tune code follows the process
 corner. These cases are listed in signoff/pending.
 
-## 2. Set-up
+## 2. Model
+
+The real-number model (model/spq_model.sv) is the baseband equivalent of the
+filter-modulator. The complex envelope x = I + jQ of the differential
+baseband drives three states, each updated every 20 ps by a forward step:
+
+```
+tau_in dx_in/dt = x - x_in                         input pole
+a      dv/dt    = x_in - (1 + kappa) v + (b/T)(v - u)   RF node
+T      du/dt    = v - u                            C_Z plate
+y_I + j y_Q     = g (v_I - c3 v_I^3) + j g (v_Q - c3 v_Q^3)
+```
+
+Its transfer function is H(s) = g (1 + sT) / (((1 + sT)(1 + s a + kappa) -
+s b)(1 + s tau_in)), the form of the pole fit. The complex loss kappa carries
+the charge sharing of the RF node, whose imaginary part moves the passband
+off the carrier, so the two sidebands differ as the transistors' do. The
+cubic acts on each rail because each path holds one rail of the envelope in
+its own phase, which gives the counter-IM3 at minus three times the tone. A
+detector low-pass (19 ns, the time constant of spq_det) and a threshold
+(-9.5 dBm, the log-centre of the det bench's window) give the comparator
+flag that the sequencer bench reads.
+
+The model bench (benches/model.py) runs at each corner. It simulates the
+baseband step of the step bench and the 8 MHz records of both sidebands on
+transistors with the extracted core, fits g, a, b, T, tau_in and kappa to the
+step envelope, fits c3 to the counter-IM3 of the upper 8 MHz record, writes
+the parameter file, and runs the model in Icarus on 5, 8 and 10 MHz upper
+tones and an 8 MHz lower tone over a 1 us window after 1 us of settling. The
+8 MHz upper record also gives the model's CIM3. `make model` copies each
+corner's parameter file to model/params_CORNER.txt, which the sequencer
+bench (tt) and the noise bench read. The table gives the figures of the
+model bench.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| model, upper 8 MHz (dBm) | 0.02 | -5.71 | 1.52 |
+| transistors, upper 8 MHz (dBm) | 0.62 | -6.10 | 1.78 |
+| model, lower 8 MHz (dBm) | -1.81 | 0.85 | -1.57 |
+| transistors, lower 8 MHz (dBm) | -1.72 | 1.68 | -1.13 |
+| model minus transistors, lower (dB) | -0.09 | -0.83 | -0.44 |
+| flat_db, model (dB) | -1.83 | -3.49 | -0.72 |
+| CIM3, model and transistors (dBc) | -32.4 | -38.3 | -33.5 |
+| fitted Q, natural frequency (MHz) | 0.60, 10.6 | 0.86, 9.7 | 0.70, 10.9 |
+| kappa | 0.020 - 0.208j | -0.134 + 1.209j | 0.008 - 0.361j |
+| c3 (1/V^2) | 2.98 | 10.4 | 1.88 |
+
+The cubic is fitted at the one level of the 8 MHz record, so the model's CIM3
+equals the transistors' there by construction and the cim3 row reads the
+transistors' counter-IM3 through the model (design notes, section 6.2). At
+ss_cold the fit puts the passband about 8 MHz below the carrier, as the
+transistors' balance of -7.78 dB does, and the upper sideband droops by
+3.49 dB from 5 to 10 MHz (section 6.3).
+
+## 3. Test mode
+
+In test mode the sequencer spq_seq (logic/spq_seq.sv) selects the in-band
+tone (8 MHz) and then the offset tone (48 MHz), waits a programmable settle
+time for the detector after each, samples the synchronised comparator flag,
+and latches two pass bits for the tester with a done bit. It runs from the
+100 MHz tester clock with a synchronous active-low reset, and its ports and
+registers are listed below.
+
+| Name | Kind | Width | Reset | Function |
+|---|---|---|---|---|
+| clk | input | 1 | | tester clock, 100 MHz |
+| rst_n | input | 1 | | synchronous reset, active low |
+| start | input | 1 | | begins a test on the first edge while idle; its fall returns the sequencer to idle |
+| settle | input | 8 | | wait in clock periods, sampled when a test begins (one period for 0 or 1) |
+| flag | input | 1 | | comparator flag, asynchronous |
+| sel | output | 1 | 0 | high during the offset wait only (48 MHz tone) |
+| pass_inband | output | 1 | 0 | synchronised flag at the end of the in-band wait |
+| pass_offset | output | 1 | 0 | inverse of the synchronised flag at the end of the offset wait |
+| done | output | 1 | 0 | high from the end of the offset wait until start falls |
+| state | register | 2 | IDLE | IDLE, INBAND, OFFSET, DONE |
+| settle_held | register | 8 | 0 | settle as sampled at the start of the test |
+| count | register | 8 | 0 | periods left in the current wait |
+| flag_meta, flag_sync | register | 1 each | 0 | two-flop synchroniser of flag |
+
+Four benches judge it. seqtb runs spq_seq around the model with the tt
+parameters in Icarus, in four cases (both pass, in-band 20 dB low, offset
+18 dB high, both wrong), and checks sel, the pass bits and done in each.
+seqreset drives every input, unknown values included, through reset and
+counts unknown outputs at every clock after it. flow takes spq_seq through
+the stock OpenROAD flow of the PDK (flow/run_flow.py, flow/config.mk), with
+the slow and fast Liberty corners repaired together and a 5 % derate in the
+SDC. Its violation count adds the router's DRC, antenna violations, the
+KLayout DRC markers and the slew, fanout and capacitance violations. The 14
+KLayout markers of the chip-level density rules are printed beside it
+(density_markers) and not counted, because fill is placed at the chip level
+and a 100 um block cannot meet a density window alone. testmode runs the
+whole modulator on transistors at tt, with the drawn core extracted, and
+spq_seq in Icarus through ngspice's d_cosim. The tone is switched by sel
+through 50 ohm per pin, the flag returns through an analog-to-digital bridge,
+and vth is the det bench's 0.12 V.
+
+| Bench | Figures at tt |
+|---|---|
+| seqtb | failures 0, cases 4 |
+| seqreset | unknown outputs 0 over 5120 checks |
+| flow | violations 0, setup slack 4.58 ns (flag input, 5 ns bound), hold slack 0.12 ns |
+| testmode | passes 2; det 878 mV in band and 34 mV at the offset against 120 mV; flag fell 95 ns after sel |
+
+## 4. Set-up
 
 Two commands set up and check a fresh machine:
 
@@ -144,18 +256,24 @@ the mismatch run at ss_cold, `make tune` writes the tune table
 at the crossed corners (BENCHES="step c1loop" for the core). `make layout` draws
 the core, `make png` renders doc/spq_fmod_layout.png from it, `make pex`
 extracts it and `make post` runs tx and step on the extracted core at the
-three corners. `.ci/run` checks that the tools are present, prints
-signoff/pending and runs `make test`.
+three corners. `make model` fits the model at the three corners and writes
+model/params_CORNER.txt, `make testmode` runs the test-mode bench at tt, and
+`make datasheet` writes doc/datasheet.rst and its plots from the last
+`signoff run` of signoff/spoquad.toml (build/signoff/spoquad). `.ci/run`
+checks that the tools are present, prints signoff/pending, runs `make test`
+and then `make datasheet`.
 
 The required tools are signoff (the project's sign-off command), ngspice with
 the OSDI models of the IHP SG13G2 PDK under $PDK_ROOT, KLayout with the PDK's
-PCells, Magic and Netgen (which signoff runs for extraction and LVS), GNU make
-and Python 3 with numpy, scipy and pytest. The last line of `signoff run` is
+PCells, Magic and Netgen (which signoff runs for extraction and LVS), Icarus
+Verilog (for the model, the sequencer benches and ngspice's d_cosim), Yosys
+and OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME, GNU make, and Python 3
+with the packages of requirements.txt (numpy, scipy, matplotlib and pytest). The last line of `signoff run` is
 its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in signoff/pending, and SIGNOFF FAIL means
 that something else failed.
 
-## 3. Files
+## 5. Files
 
 The project is laid out as below.
 
@@ -163,14 +281,17 @@ The project is laid out as below.
 |---|---|
 | cells | one hand-written SPICE subcircuit per block, and the top cell spoquad |
 | layout | KLayout script that draws spq_fmod, and its PNG writer |
-| benches | ngspice decks, their post scripts, the mc command bench and the generated tune table |
-| measure | single-bin DFT, envelope demodulation, pole fit and phasor ratio (Python) |
-| scripts | tune table generator, crossed-corner runner |
+| benches | ngspice decks, their post scripts, the command benches (model, mc, noise, testmode), the Icarus benches and the generated tune table |
+| model | real-number model and its generated parameter files, one per corner |
+| logic | test sequencer spq_seq |
+| flow | OpenROAD flow settings, SDC and runner for spq_seq |
+| measure | single-bin DFT, envelope demodulation, pole fit, phasor ratio and model parameter files (Python) |
+| scripts | tune table generator, crossed-corner runner, datasheet generator |
 | signoff | sign-off configurations, the locked limits and the pending list |
 | tests | pytest tests of the measurement code and the scripts, their inputs (cases) and the planted faults (faults) |
-| doc | design review, design notes and the layout plot |
+| doc | design review, design notes, the generated datasheet and its plots, and the layout plot |
 
-## 4. CPU time
+## 6. CPU time
 
 `.ci/run` on a clean clone of commit 644d508, with HOME an empty folder and
 nothing else running on an 8-core machine, took 28.1 minutes of wall time and

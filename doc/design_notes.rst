@@ -623,8 +623,40 @@ ff_hot), and only its change with level is the model's own.
 flat_5_10 is -1.83, -3.49 and -0.72 dB at tt, ss_cold and ff_hot. At ss_cold
 the fitted loss term is -0.13 + 1.21j, whose imaginary part moves the
 passband about 8 MHz below the carrier, as the transistors' balance of
--7.78 dB there shows, so the upper sideband droops by 10 MHz. The attempts
-are listed below.
+-7.78 dB there shows, so the upper sideband droops by 10 MHz. Three attempts
+were made with step runs of the drawn and extracted core, whose fitted droop
+is the flatness of the model (it read -3.80 dB at ss_cold against the model
+bench's -3.49 dB, which adds the compression). None reached -3 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Fitted droop at ss_cold (dB)
+     - Other figures
+   * - none
+     - -3.80
+     - skirt fit 20.4 dB, Q 0.86
+   * - tune code 6 in place of 12 at ss_cold, the tank at 1522 MHz, which
+       cut the drain lag from 14.2 to 13.0 degrees in c1loop runs
+     - -3.48
+     - fitted upper skirt 1.7 dB lower, which would leave the tx skirt near
+       15 dB
+   * - C_Z 12 pF and C_R 0.52 pF, to raise b with T held
+     - -3.63
+     - the fitted b fell from 10.2 to 9.1 ns at tt, and the droop worsened
+       at tt and ff_hot (-2.29, -0.90 dB)
+   * - C_F 1.7 pF and input poles of 32 pF, to widen the pole pair
+     - -4.20
+     - the fitted a fell only 8 % and the input pole was absorbed by the fit
+
+At ss_cold the fitted passband is a narrow regenerative peak, and shifting
+the fitted response by up to 6 MHz moved its droop by only 0.08 dB, so the
+droop follows the regeneration as much as the offset of its centre. The
+fitted b there is zero from 60 starts. Removing the drain lag or the
+regeneration costs 5 dB or more of gain (notes 1.17 to 1.19), against the
+0.28 dB of margin of main_tt, so the row stays open until the core is
+redesigned.
 
 6.4 Icarus
 ----------
@@ -632,4 +664,45 @@ Under Icarus 13 a case statement over strings stopped with an operand width
 error, and a string parameter could not be passed down to an instance, so the model reads its
 parameter file through if-else compares and the benches name the file in a
 macro.
+
+7. Test mode, logic and noise
+=============================
+
+7.1 Step control with XSPICE devices
+------------------------------------
+ngspice sets trtol to 1 once XSPICE devices are in a deck, so the testmode
+deck with d_cosim and its bridges ran 2.7 times longer than the tx decks on
+an 80 ns record of the schematic core. ``set xtrtol=20`` keeps the tx
+decks' setting and moved det by 0.4 mV. Ending the run with ``stop when`` on
+done logged a convergence failure at the stop, so the record has a fixed
+length that ends 6 ns after the edge that should raise done, and a run whose
+done never rose fails.
+
+7.2 Settle count of the test mode
+---------------------------------
+With 15 periods, in the tt record, det fell through the 120 mV threshold
+83 ns after sel rose and the flag 12 ns later. The sequencer judges the flag
+it saw two periods before the edge that raises done, so 34 ns are left.
+
+7.3 What seqtb does not see
+---------------------------
+A synchroniser of one flop in place of two passes seqtb, because the model's
+flag moves slowly against the clock. Only a look at the netlist or the RTL
+finds it.
+
+7.4 Flow run time and density
+-----------------------------
+With the platform's own tracks the flow took 7.6 CPU-minutes on eight
+threads. The track pitches and the routing layer adjustment of the PDK's
+closing notes with two threads took it to about 3.3. The KLayout deck adds
+14 markers of the chip-level density rules, which a block of this size cannot
+meet without fill, and they are printed but not counted (README, section 3).
+
+7.5 Operating point of the noise deck
+-------------------------------------
+With every switch open the path capacitors float, and at ss_cold the
+operating point fell back to a transient one. ``.option rshunt=1e10`` fixed
+it and moved the -Gm1 current by 0.035 %. The RF nodes are held by an ideal
+source in the deck, because a 1.34 kohm termination in its place let the C_1
+loop regenerate and raised every noise part 30 to 60 times.
 

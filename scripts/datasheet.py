@@ -35,6 +35,7 @@ DATASHEET = "datasheet.rst"
 
 # The model bench and the sequencer bench around it judge the real-number
 # model. The mc bench puts the core's schematic back in place of its layout.
+LAYOUT_PNG     = "spq_fmod_layout.png"
 MODEL_BENCHES  = ("model", "seqtb")
 SCHEMATIC_CORE = ("mc",)
 EXTRACTED      = re.compile(r"(?m)^\*\s*spq_fmod, extracted")
@@ -504,6 +505,16 @@ def describe(root: Path) -> str:
     return done.stdout.strip()
 
 
+def layout_text(doc: Path) -> str:
+    """The layout plot that `make png` renders from the drawn core."""
+    path = doc / LAYOUT_PNG
+    if not path.is_file():
+        raise DatasheetError(f"no {path.name} in {doc}; run make png")
+    return ("The drawn core spq_fmod, as layout/spq_fmod.py draws it and `make png` "
+            "renders it from build/gds/spq_fmod.gds.\n\n"
+            f".. figure:: {path.name}\n   :width: 90%\n")
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--run", default=RUN, help="signoff output folder (default %(default)s)")
@@ -531,6 +542,7 @@ def main(argv=None) -> int:
                 output_plot(run, table, names, scratch / "datasheet_output.png", ROOT),
             "Step envelope and pole fit": step_plot(run, table, scratch / "datasheet_step.png"),
             "Detector window": detector_plot(run, table, scratch / "datasheet_detector.png"),
+            "Layout of the core": layout_text(doc),
         }
         (scratch / DATASHEET).write_text(render(corners, rows, table, source, commit, plots))
         doc.mkdir(parents=True, exist_ok=True)

@@ -188,7 +188,7 @@ equals the transistors' there by construction and the cim3 row reads the
 transistors' counter-IM3 through the model (design notes, section 6.2). At
 ss_cold the fit puts the passband about 8 MHz below the carrier, as the
 transistors' balance of -7.78 dB does, and the upper sideband droops by
-3.49 dB from 5 to 10 MHz (section 6.3).
+3.49 dB from 5 to 10 MHz (design notes, section 6.3).
 
 ## 3. Test mode
 

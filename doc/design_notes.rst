@@ -698,7 +698,14 @@ closing notes with two threads took it to about 3.3. The KLayout deck adds
 14 markers of the chip-level density rules, which a block of this size cannot
 meet without fill, and they are printed but not counted (README, section 3).
 
-7.5 Operating point of the noise deck
+7.5 Poly resistor noise
+-----------------------
+Before the noise figure was built on them, a lone rppd of 0.5 by 20 um
+(10.3 kohm at tt) was run through .noise. It gave 1.000 times 4kTR at 1 MHz
+and 0.991 times at 1496.5 MHz, where its own capacitance shunts it, and rsil
+gave the same ratio at 1 MHz, so the kit's poly resistors make noise there.
+
+7.6 Operating point of the noise deck
 -------------------------------------
 With every switch open the path capacitors float, and at ss_cold the
 operating point fell back to a transient one. ``.option rshunt=1e10`` fixed

@@ -227,4 +227,8 @@ where the weaker upper sideband misses -2 dBm. A phase lead at the -Gm1 gates
 holds the balance within 2.5 dB but takes 6 to 13 dB of gain, and more C_1
 at ss_cold moves the balance further (sections 1.17 and 1.18). The same
 regeneration spreads the gain over mismatch (section 1.19) and makes the
-open state of an LO gap unstable. Each of these is listed in signoff/pending.
+open state of an LO gap unstable. The model's 10 MHz tone falls 3.49 dB
+below its 5 MHz tone at ss_cold, where the fitted passband is the narrow
+regenerative peak below the carrier, and three attempts on the core moved it
+by under half a decibel (design notes, section 6.3). Each of these is listed in
+signoff/pending.

@@ -37,7 +37,9 @@ extracted netlist of the drawn core (capacitance only) with every other block
 as its schematic. The mismatch run puts the core's schematic back with every
 wiring capacitor of its extraction, as the specification holds that row on
 the schematic. The model rows come from the real-number model, fitted at each
-corner to that corner's transistor runs (section 2).
+corner to that corner's transistor runs (section 2). doc/datasheet.rst,
+written by `make datasheet` from the sign-off run of section 6, gives every
+row at every corner with its margin and tag, and its plots.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -293,31 +295,32 @@ The project is laid out as below.
 
 ## 6. CPU time
 
-`.ci/run` on a clean clone of commit 71c7d02, with HOME an empty folder and
-nothing else running on an 8-core machine, took 31.8 minutes of wall time and
-188.9 CPU-minutes (user plus sys), and exited 0. Its two sign-off runs gave
+`.ci/run` on a clean clone of commit 95d4930, with HOME an empty folder and
+nothing else running on an 8-core machine, took 30.1 minutes of wall time and
+172.0 CPU-minutes (user plus sys), and exited 0. Its two sign-off runs gave
 the figures of sections 1 to 3: SIGNOFF PASS for fmod and SIGNOFF OPEN for
 spoquad, with everything that failed listed in signoff/pending and the three
-planted faults of spoquad caught. Each figure below is the time from the
-first to the last file of a run in build/signoff. The two configurations run
-at once and share the cores, so a run that overlapped more runs than there
-are cores took longer than its own CPU time (the model runs of the planted
-swap, late in the run, took half as long as the clean ones). The model bench
-runs its step and its tone records side by side.
+planted faults of spoquad caught, and doc/datasheet.rst was written from it.
+Each figure below is the time from the first to the last file of a run in
+build/signoff. The two configurations run at once and share the cores, so a
+run that overlapped more runs than there are cores took longer than its own
+CPU time (the model runs of the planted swap, late in the run, took about
+half as long as the clean ones). The model bench runs its step and its tone
+records side by side.
 
 | Bench | Runs | Minutes per run | Minutes in all |
 |---|---|---|---|
-| mc (sample and nominal step runs, schematic core with extracted wiring) | 20 | 3.6 to 6.6 | 84.8 |
-| tx (three 0.225 us records, extracted core) | 3 | 12.1 to 12.2 | 36.4 |
-| model (0.15 us step and two 0.225 us records, extracted core, then Icarus) | 3 | 8.6 to 9.1 | 26.4 |
-| planted Q-pair swap (model at three corners) | 3 | 4.0 to 4.1 | 12.1 |
-| step, fmod.toml | 3 | 4.3 to 4.6 | 13.4 |
-| planted divider slip (step at three corners) | 3 | 1.4 | 4.2 |
-| step (0.15 us, extracted core), spoquad.toml | 3 | 2.0 to 2.2 | 6.3 |
-| testmode (0.32 us record, extracted core, sequencer in Icarus) | 1 | 3.6 | 3.6 |
-| lobuf | 3 | 1.1 | 3.3 |
-| flow (OpenROAD, two threads) | 1 | 2.4 | 2.4 |
-| det, startup, drvstab, c1loop, noise, seqtb, seqreset, planted sequencer slip | 20 | under 0.5 | 3.2 |
+| mc (sample and nominal step runs, schematic core with extracted wiring) | 20 | 3.6 to 5.2 | 80.5 |
+| tx (three 0.225 us records, extracted core) | 3 | 10.7 to 10.9 | 32.3 |
+| model (0.15 us step and two 0.225 us records, extracted core, then Icarus) | 3 | 7.3 to 7.6 | 22.3 |
+| planted Q-pair swap (model at three corners) | 3 | 4.0 to 4.2 | 12.2 |
+| step, fmod.toml | 3 | 2.8 to 2.9 | 8.4 |
+| step (0.15 us, extracted core), spoquad.toml | 3 | 1.8 to 2.1 | 5.9 |
+| planted divider slip (step at three corners) | 3 | 1.3 to 1.5 | 4.1 |
+| testmode (0.32 us record, extracted core, sequencer in Icarus) | 1 | 3.1 | 3.1 |
+| lobuf | 3 | 1.0 | 2.9 |
+| flow (OpenROAD, two threads) | 1 | 2.1 | 2.1 |
+| det, startup, drvstab, c1loop, noise, seqtb, seqreset, planted sequencer slip | 20 | under 0.5 | 3.4 |
 
 An extracted core takes three to four times as long to simulate as its
 schematic, because every finger of a multi-finger device is a device of its
@@ -325,5 +328,4 @@ own and about 600 wiring capacitors are added. The tx records were cut from
 0.35 to 0.225 us for this reason (design notes, section 2.4), and the
 command benches merge the parallel fingers into one device each, which
 halves their time and leaves their figures unchanged (design notes, section
-2.5). Before
-the merge the tx bench alone took 63 CPU-minutes.
+2.5). Before the merge the tx bench alone took 63 CPU-minutes.

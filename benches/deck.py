@@ -3,7 +3,6 @@
 # deck.py  Bench deck on the drawn core with merged fingers
 # ==============================================================================
 import argparse
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -20,18 +19,14 @@ def main() -> int:
 
     try:
         folder, header, cells = decks.environment()
-        decks.nominal_only(header)
-        title = (decks.ROOT / "benches" / args.deck).read_text().splitlines()[0]
-        deck = decks.write(folder, "run", title, header, decks.merge_fingers(cells),
-                           decks.body(args.deck, cells))
-        decks.run_all([deck])
+        decks.run_merged(folder, "run", args.deck, header, cells)
     except (decks.BenchError, OSError, IndexError) as error:
         print(f"deck: {error}", file=sys.stderr)
         return 1
 
     if args.post:
         post = decks.ROOT / "benches" / args.post
-        done = subprocess.run([sys.executable, str(post)], env=dict(os.environ))
+        done = subprocess.run([sys.executable, str(post)])
         return done.returncode
     return 0
 

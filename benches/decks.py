@@ -126,9 +126,9 @@ def write(folder: Path, name: str, title: str, header: str, cells: str, text: st
 
 
 def start(deck: Path) -> subprocess.Popen:
-    log = deck.with_suffix(".log").open("w")
-    return subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=log,
-                            stderr=subprocess.STDOUT)
+    with deck.with_suffix(".log").open("w") as log:
+        return subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=log,
+                                stderr=subprocess.STDOUT)
 
 
 def finish(deck: Path, process: subprocess.Popen) -> str:
@@ -152,6 +152,17 @@ def run_all(decks: list[Path]) -> list[str]:
     if errors:
         raise BenchError("; ".join(errors))
     return logs
+
+
+def run_merged(folder: Path, name: str, deck: str, header: str, cells: str) -> tuple[Path, str]:
+    """One bench deck on the netlist with the core's fingers merged: the run's deck and log."""
+    nominal_only(header)
+    path = ROOT / "benches" / deck
+    if not path.is_file():
+        raise BenchError(f"no deck {path.name}")
+    title = path.read_text().splitlines()[0]
+    run = write(folder, name, title, header, merge_fingers(cells), body(deck, cells))
+    return run, run_all([run])[0]
 
 
 def environment() -> tuple[Path, str, str]:

@@ -10,14 +10,13 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from measure import MeasureError  # noqa: E402
-from benches.decks import BenchError, body, run_all, write  # noqa: E402
+from benches.decks import BenchError, body, run_all, subckt, write  # noqa: E402
 from benches.step_post import figure_lines, fit_record  # noqa: E402
 
 Q_MAX = 1.5
 GAIN_SPREAD_DB = 1.5
 DROOP_MAX_DB = 4.0
 MISMATCH = re.compile(r"^(\.lib\s+\S+\s+\w+?)_mismatch\s*$", re.M)
-CORE = re.compile(r"^\.subckt\s+spq_fmod\b.*?^\.ends\b[^\n]*", re.M | re.S | re.I)
 
 CAPACITOR = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.I)
 DEVICE = re.compile(r"^X\S*\s+(.*?)\s+(sg13_\w+|cap_cmim|rppd)\b", re.I)
@@ -50,10 +49,8 @@ def schematic_core(cells: str) -> str:
     the extraction is kept. One whose far end is a net that the schematic does
     not name goes to vss, and one between two such nets is dropped.
     """
-    schematic = CORE.search((ROOT / "cells" / "spq_fmod.spice").read_text())
-    drawn = CORE.search(cells)
-    if schematic is None or drawn is None:
-        raise BenchError("spq_fmod is missing from its schematic or from the sample's netlist")
+    schematic = subckt((ROOT / "cells" / "spq_fmod.spice").read_text(), "spq_fmod")
+    drawn = subckt(cells, "spq_fmod")
     nets = core_nets(schematic[0])
     wires = []
     for line in drawn[0].splitlines():
@@ -65,8 +62,8 @@ def schematic_core(cells: str) -> str:
             wires.append(f"XW{len(wires)} {ends[0]} {ends[1]} cparasitic c={capacitor[3]}")
     if not wires:
         raise BenchError("the netlist holds no wiring capacitors of the drawn core")
-    body, end = schematic[0].rsplit("\n", 1)
-    return CORE.sub(lambda _: "\n".join([body, *wires, end]), cells, count=1)
+    core, end = schematic[0].rsplit("\n", 1)
+    return cells[:drawn.start()] + "\n".join([core, *wires, end]) + cells[drawn.end():]
 
 
 def simulate(folder: Path, header: str, cells: str) -> Path:

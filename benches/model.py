@@ -106,12 +106,12 @@ def run_model(folder: Path) -> dict[str, Path]:
     paths, runs = {}, []
     for name, (f, side) in RECORDS.items():
         paths[name] = folder / f"model_{name}.txt"
-        log = (folder / f"model_{name}.log").open("w")
-        runs.append((name, subprocess.Popen(
-            ["vvp", "-n", str(binary), f"+frequency={f}", f"+side={side}",
-             f"+amplitude={AMPLITUDE}", f"+settle={SETTLE_NS}", f"+window={WINDOW_NS}",
-             f"+step={STEP_NS}", f"+record={paths[name].name}"],
-            cwd=folder, stdout=log, stderr=subprocess.STDOUT)))
+        with (folder / f"model_{name}.log").open("w") as log:
+            runs.append((name, subprocess.Popen(
+                ["vvp", "-n", str(binary), f"+frequency={f}", f"+side={side}",
+                 f"+amplitude={AMPLITUDE}", f"+settle={SETTLE_NS}", f"+window={WINDOW_NS}",
+                 f"+step={STEP_NS}", f"+record={paths[name].name}"],
+                cwd=folder, stdout=log, stderr=subprocess.STDOUT)))
     failed = [name for name, run in runs
               if run.wait() != 0 or "FATAL" in (folder / f"model_{name}.log").read_text()]
     if failed:

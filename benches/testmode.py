@@ -128,11 +128,7 @@ def compile_sequencer(folder: Path) -> None:
 
 def simulate(folder: Path, header: str, cells: str) -> Path:
     """One record on the drawn core with merged fingers; the sequencer runs in the deck's d_cosim."""
-    decks.nominal_only(header)
-    title = (ROOT / "benches" / DECK).read_text().splitlines()[0]
-    deck = decks.write(folder, "testmode", title, header, decks.merge_fingers(cells),
-                       decks.body(DECK, cells))
-    log = decks.run_all([deck])[0]
+    deck, log = decks.run_merged(folder, "testmode", DECK, header, cells)
     if COSIM_FAILED.search(log):
         raise BenchError(f"d_cosim reported a fault, see {deck.with_suffix('.log')}")
     return folder / "testmode.txt"

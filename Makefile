@@ -45,9 +45,11 @@ crossed: $(DEPS) $(GDS)
 # Real-number model, fitted at each corner
 # ------------------------------------------------------------------------------
 # Each corner's fit is kept as model/params_CORNER.txt, which the sequencer
-# bench and the noise bench read.
+# bench and the noise bench read. The run folder is emptied first, so a corner
+# whose fit fails leaves no parameter file to copy and make stops.
 model: $(DEPS) $(GDS)
 	for corner in $(CORNERS); do \
+	  rm -rf build/model/$$corner; \
 	  $(SIM) model --corner $$corner --out build/model/$$corner; \
 	  cp build/model/$$corner/spec/model/$$corner/params.txt model/params_$$corner.txt || exit 1; \
 	done

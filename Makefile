@@ -23,14 +23,15 @@ $(DEPS): requirements.txt
 # ------------------------------------------------------------------------------
 # Whole modulator from bench I/Q tones
 # ------------------------------------------------------------------------------
+# Every bench of a job runs and prints its rows' verdicts, and the job fails
+# only where a bench gave no figures.
 typ: $(DEPS) $(GDS)
-	$(SIM) tx --corner tt
-	$(SIM) step --corner tt
+	bash scripts/job.sh $(CONFIG) tt tx step
 
 corners: $(DEPS) $(GDS)
-	for corner in $(CORNERS); do \
-	  $(SIM) tx --corner $$corner && $(SIM) step --corner $$corner || exit 1; \
-	done
+	status=0; for corner in $(CORNERS); do \
+	  bash scripts/job.sh $(CONFIG) $$corner tx step || status=1; \
+	done; exit $$status
 
 mc: $(DEPS) $(GDS)
 	$(SIM) mc --corner ss_cold --samples 20

@@ -45,6 +45,12 @@ def figure_lines(fit: polefit.Fit, tag: str = "") -> list[str]:
             f"droop{tag}_db = {fit.droop_db:.4g}"]
 
 
+def loop_lines(fit: polefit.Fit) -> list[str]:
+    """Loop gain of the positive path, b/a, and its time constant T."""
+    return [f"b_over_a = {fit.params.b / fit.params.a:.4g}",
+            f"t_ns = {fit.params.T / polefit.NS:.4g}"]
+
+
 def sideband_lines(fit: polefit.Fit) -> list[str]:
     """Fitted response on both sides of the carrier, upper minus lower at 8 MHz."""
     def level(f):
@@ -76,7 +82,7 @@ def main() -> int:
     if not fit.ok:
         print(f"step_post: no stable fit (rms error {fit.rms_error:.3g})", file=sys.stderr)
         return 0
-    print("\n".join(figure_lines(fit) + sideband_lines(fit)))
+    print("\n".join(figure_lines(fit) + loop_lines(fit) + sideband_lines(fit)))
     return 0
 
 

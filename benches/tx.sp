@@ -52,7 +52,7 @@ XMmonn   mdn      mgn      0        0  sg13_lv_nmos  w=10u  l=0.13u  ng=1
 * tone and six of the 48 MHz tone, and tones 8 MHz apart fall in whole cycles.
 * The lower sideband takes I = sin and Q = cos.
 .control
-set upper = ( v(rfout) v(xtx.xfmod.vip) v(vdd) v(vdd18) i(vvdd) i(vvdd18) v(xtx.vop) v(xtx.von) v(xtx.drp) v(xtx.drn) @n.xmmonp.nsg13_lv_nmos[vdss] @n.xmmonn.nsg13_lv_nmos[vdss] @n.xtx.xtia.xm1.nsg13_hv_nmos[vdss] @n.xtx.xtia.xm2.nsg13_hv_nmos[vdss] v(xtx.xfmod.tapp) )
+set upper = ( v(rfout) v(xtx.xfmod.vip) v(vdd) v(vdd18) i(vvdd) i(vvdd18) v(xtx.vop) v(xtx.von) v(xtx.drp) v(xtx.drn) @n.xmmonp.nsg13_lv_nmos[vdss] @n.xmmonn.nsg13_lv_nmos[vdss] @n.xtx.xtia.xm1.nsg13_hv_nmos[vdss] @n.xtx.xtia.xm2.nsg13_hv_nmos[vdss] v(xtx.xfmod.tapp) v(xtx.xfmod.fip) v(xtx.xfmod.gp) )
 save $upper
 tran 10p 225n 0 10p
 linearize
@@ -60,19 +60,19 @@ wrdata tx8.txt $upper
 
 alterparam f_bb = 48e6
 reset
-save v(rfout)
+save v(rfout) v(xtx.xfmod.fip)
 tran 10p 225n 0 10p
-linearize v(rfout)
-wrdata tx48.txt v(rfout)
+linearize v(rfout) v(xtx.xfmod.fip)
+wrdata tx48.txt v(rfout) v(xtx.xfmod.fip)
 
 alterparam f_bb = 8e6
 alterparam i_ph = 0
 alterparam q_ph = 90
 reset
-save v(rfout) v(xtx.xfmod.vip)
+save v(rfout) v(xtx.xfmod.vip) v(xtx.xfmod.fip)
 tran 10p 225n 0 10p
-linearize v(rfout) v(xtx.xfmod.vip)
-wrdata tx8lower.txt v(rfout) v(xtx.xfmod.vip)
+linearize v(rfout) v(xtx.xfmod.vip) v(xtx.xfmod.fip)
+wrdata tx8lower.txt v(rfout) v(xtx.xfmod.vip) v(xtx.xfmod.fip)
 .endc
 
 .end

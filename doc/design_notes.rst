@@ -34,10 +34,13 @@ tx bench watch both devices at every corner.
 
 1.3 Input pole
 --------------
-An rppd and 8 pF MIM per pin were added for the input pole of finding C1. The
-two C_B that sample each pin load that node by about 255 ohm, so the pole sits
-near 70 MHz and moving to 12 pF changed the skirt by only 0.3 dB (scratch
-deck, all corners). The pole was kept at 8 pF.
+An rppd and 8 pF MIM per pin were added for the input pole of finding C1. At
+the time the two C_B that sample each pin were taken to load that node by
+about 255 ohm, which would put the pole near 70 MHz, and moving to 12 pF
+changed the skirt by only 0.3 dB (scratch deck, all corners). That reading was
+wrong for the drawn core of note 1.10, with 560 ohm and 16 pF per pin. There
+the input node falls by 10.1 dB from 8 to 48 MHz at tt (tx bench, note 1.20),
+so the input pole carries more than half of the 18.18 dB skirt.
 
 1.4 Output low at ss_cold
 -------------------------
@@ -386,6 +389,61 @@ each on the schematic with the drawn core's wiring.
 Only the core without regeneration holds the gain within 1.5 dB, and it
 gives up 5.3 dB of gain at ss_cold, which would take every corner below
 -2 dBm. Neither change was adopted.
+
+1.20 Line-up of the drawn core
+------------------------------
+The tx bench now reads every stage of the 8 MHz records: the input node
+after R_in (fin), the RF node (vi), the -Gm1 gate and drain and rfout. From
+them it gives the net loss per path, f_LO C_B (v_in - v_path) / v_path, where
+v_path is the RF node's amplitude over 0.9003 (the fundamental of a four-path
+staircase), and the skirt from the input node to rfout, which is the pole
+pair's own share. The drawn core of note 1.10, before the redesign, gave the
+figures below in ``signoff sim signoff/spoquad.toml tx`` runs at each corner
+(extracted core, 0.225 us records).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - input node, upper and lower 8 MHz (mV)
+     - 77.2, 64.4
+     - 47.3, 95.2
+     - 88.6, 67.9
+   * - RF node, upper and lower 8 MHz (mV)
+     - 75.3, 56.9
+     - 38.5, 96.5
+     - 83.2, 59.0
+   * - gate over RF node, A from gate to drain
+     - 0.761, 2.13
+     - 0.793, 1.91
+     - 0.727, 2.37
+   * - rfout, upper 8 MHz (mV)
+     - 339.8
+     - 156.7
+     - 388.3
+   * - net loss per path, upper and lower (mS)
+     - -0.105, +0.026
+     - +0.146, -0.152
+     - -0.057, +0.049
+   * - skirt, and its part from the input node (dB)
+     - 18.18, 8.08
+     - 16.54, 10.28
+     - 16.87, 6.66
+   * - core and driver rails (mW)
+     - 7.66, 52.10
+     - 5.78, 31.72
+     - 9.81, 79.11
+
+The loss per path changes sign between the sidebands at every corner, so the
+RF node regenerates the stronger sideband (note 1.16). The pole pair gives 6.7
+to 10.3 dB of skirt, and the input pole and its source the rest. The step
+fits of the same core give b/a of 0.358, 0 and 0.303 and T of 7.0, 0.11 and
+11.3 ns at tt, ss_cold and ff_hot, so at ss_cold the fit finds no positive
+path at all. The path_loss, core_skirt and pole_pair rows hold these figures
+at every corner.
 
 2. Benches and measurement
 ==========================

@@ -24,7 +24,8 @@ def write(path, columns):
                               zip(T, np.array(columns).T)) + "\n")
 
 
-def records(folder, upper=0.25, lower=0.2, vop_dip=0.0, von_dip=0.0, tap_sign=1.0):
+def records(folder, upper=0.25, lower=0.2, vop_dip=0.0, von_dip=0.0, tap_sign=1.0,
+            fin=0.12, fin_lower=0.12, vi_lower=0.08):
     room = np.full(T.size, 0.3)
     vop = 0.6 + tone(F_LO + 8e6, 0.17) - vop_dip * (np.abs(T - 200e-9) < 1e-9)
     von = 0.6 - tone(F_LO + 8e6, 0.17) - von_dip * (np.abs(T - 150e-9) < 1e-9)
@@ -36,10 +37,13 @@ def records(folder, upper=0.25, lower=0.2, vop_dip=0.0, von_dip=0.0, tap_sign=1.
                np.full(T.size, -5e-3), np.full(T.size, -20e-3),         # supply currents
                vop, von, np.full(T.size, 1.5), np.full(T.size, 1.5),    # drains
                room, room, room, room,                                  # vdss
-               tap_sign * 0.9 * (vop - 0.6)]                            # tap
+               tap_sign * 0.9 * (vop - 0.6),                            # tap
+               0.15 + tone(8e6, fin),                                   # input node
+               0.4 + tone(F_LO + 8e6, 0.08)]                            # gate
     write(folder / "tx8.txt", columns)
-    write(folder / "tx48.txt", [tone(F_LO + 48e6, upper / 10)])
-    write(folder / "tx8lower.txt", [tone(F_LO - 8e6, lower), tone(F_LO - 8e6, 0.08)])
+    write(folder / "tx48.txt", [tone(F_LO + 48e6, upper / 10), 0.15 + tone(48e6, fin / 2)])
+    write(folder / "tx8lower.txt", [tone(F_LO - 8e6, lower), tone(F_LO - 8e6, vi_lower),
+                                    0.15 + tone(8e6, fin_lower)])
 
 
 def dbm(v_peak):
@@ -58,7 +62,13 @@ def test_known_record(tmp_path):
     assert values["cim3_dbc"] == pytest.approx(-30.0, abs=0.1)
     assert values["vi_mv"] == pytest.approx(100.0, rel=1e-3)
     assert values["vi_lower_mv"] == pytest.approx(80.0, rel=1e-3)
-    assert values["gain_a"] == pytest.approx(1.7, rel=5e-3)
+    assert values["gain_a"] == pytest.approx(0.17 / 0.08, rel=5e-3)
+    assert values["gate_ratio"] == pytest.approx(0.8, rel=5e-3)
+    assert values["fin_mv"] == pytest.approx(120.0, rel=1e-3)
+    assert values["rfout_mv"] == pytest.approx(250.0, rel=1e-3)
+    assert values["core_skirt_db"] == pytest.approx(20.0 - 20 * math.log10(2), abs=0.01)
+    assert values["power_vdd_mw"] == pytest.approx(1.2 * 5, rel=1e-6)
+    assert values["power_vdd18_mw"] == pytest.approx(1.8 * 20, rel=1e-6)
     assert values["tap_ratio"] == pytest.approx(0.9, rel=5e-3)
     assert values["power_mw"] == pytest.approx(1.2 * 5 + 1.8 * 20, rel=1e-6)
     assert values["gm1_room_v"] == pytest.approx(0.13, abs=1e-3)
@@ -98,3 +108,34 @@ def test_garbled_record_fails(tmp_path):
     (tmp_path / "tx8.txt").write_text("0 1 2\nx y z\n")
     with pytest.raises(MeasureError):
         tx_post.figures(tmp_path)
+
+
+def c_b():
+    return 1.5e-15 * 25 * 25 + 40e-18 * 2 * 50
+
+
+def loss(v_in, v_rf):
+    v_path = v_rf * math.pi / (2 * math.sqrt(2))
+    return 1e3 * F_LO * c_b() * (v_in - v_path) / v_path
+
+
+def test_path_loss_of_each_sideband(tmp_path):
+    records(tmp_path, fin=0.12, fin_lower=0.10, vi_lower=0.08)
+    values = tx_post.figures(tmp_path)
+    assert values["loss_upper_ms"] == pytest.approx(loss(0.12, 0.1), rel=5e-3)
+    assert values["loss_lower_ms"] == pytest.approx(loss(0.10, 0.08), rel=5e-3)
+    assert values["loss_upper_ms"] == pytest.approx(0.110, abs=0.002)
+
+
+@pytest.mark.parametrize("fin, fin_lower", [(0.12, 0.095), (0.095, 0.12)])
+def test_path_loss_takes_the_smaller_sideband(tmp_path, fin, fin_lower):
+    records(tmp_path, fin=fin, fin_lower=fin_lower, vi_lower=0.1)
+    values = tx_post.figures(tmp_path)
+    assert values["loss_ms"] == pytest.approx(loss(0.095, 0.1), rel=5e-3)
+    assert values["loss_ms"] < 0
+
+
+def test_core_without_its_cell_fails(tmp_path):
+    records(tmp_path)
+    with pytest.raises(MeasureError):
+        tx_post.figures(tmp_path, core=tmp_path / "none.spice")

@@ -31,16 +31,20 @@ Rlo2     lo2      0        50
 Rlo3     lo3      0        50
 Rlo4     lo4      0        50
 
-* tune code of this corner
+* tune code and core trims of this corner
 Vct0     ctune0   0        {vdd*tb0}
 Vct1     ctune1   0        {vdd*tb1}
 Vct2     ctune2   0        {vdd*tb2}
 Vct3     ctune3   0        {vdd*tb3}
 Vct4     ctune4   0        {vdd*tb4}
+Vtr0     trim0    0        {vdd*tz0}
+Vtr1     trim1    0        {vdd*tz1}
+Vtr2     trim2    0        {vdd*tz2}
 Vvth     vth      0        0.12
 
 Xtx      vdd  vdd18  0  bbip  bbin  bbqp  bbqn  lo1  lo2  lo3  lo4
-+        ctune0  ctune1  ctune2  ctune3  ctune4  vth  rfout  det  flag  spoquad
++        ctune0  ctune1  ctune2  ctune3  ctune4  vth  rfout  det  flag  trim0  trim1  trim2
++        spoquad
 Rload    rfout    0        50
 Cflag    flag     0        10f
 

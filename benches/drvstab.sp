@@ -54,7 +54,10 @@ Rbqp    bbs    bbqp   50
 Rbqn    bbs    bbqn   50
 Xbias   vdd    0      vbn    vbp    spq_bias
 Xfmod   vdd  vdd18  0  vbn  bbip  bbin  bbqp  bbqn  vdd  vdd  vdd  vdd  cop  con
-+                                                   spq_fmod
++       trim0  trim1  trim2                         spq_fmod
+Vtr0     trim0    0        {vdd*tz0}
+Vtr1     trim1    0        {vdd*tz1}
+Vtr2     trim2    0        {vdd*tz2}
 Vgmp    cop    rop    0
 Vgmn    con    ron    0
 Xtiab   vdd18  0      rop    ron    rdp    rdn  spq_tia

@@ -57,7 +57,10 @@ Rbqp     bbs      bbqp     50
 Rbqn     bbs      bbqn     50
 Xbias    vdd      0        vbn      vbp      spq_bias
 Xfmod    vdd  vdd18  0  vbn  bbip  bbin  bbqp  bbqn  l1  l2  l3  l4  vop  von
-+                                                   spq_fmod
++        trim0  trim1  trim2                        spq_fmod
+Vtr0     trim0    0        {vdd*tz0}
+Vtr1     trim1    0        {vdd*tz1}
+Vtr2     trim2    0        {vdd*tz2}
 Xtia     vdd18    0        vop      von      drp      drn      spq_tia
 Xbank    vdd      0        drp      drn      ct0  ct1  ct2  ct3  ct4  spq_ctune
 Xcoil    drp      drn      vdd18    rfout    0        spq_xfmr

@@ -96,8 +96,11 @@ Rbip     bbs      bbip     50  noisy=0
 Rbin     bbs      bbin     50  noisy=0
 Rbqp     bbs      bbqp     50  noisy=0
 Rbqn     bbs      bbqn     50  noisy=0
-Xfmod    vdd  vdd18  0  vbn  bbip  bbin  bbqp  bbqn  0  0  0  0  vop  von  vip  vin
-+        spq_fmod_rf
+Xfmod    vdd  vdd18  0  vbn  bbip  bbin  bbqp  bbqn  0  0  0  0  vop  von
++        trim0  trim1  trim2  vip  vin  spq_fmod_rf
+Vtr0     trim0    0        {{vdd*tz0}}
+Vtr1     trim1    0        {{vdd*tz1}}
+Vtr2     trim2    0        {{vdd*tz2}}
 Vcm      cm       0        {BB_CM}
 Vrf      rf       0        dc 0  ac 1
 Erfp     vip      cm       rf  0  0.5

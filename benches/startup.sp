@@ -2,6 +2,7 @@ Spoquad bias start-up from a supply ramp
 * ==============================================================================
 * startup.sp  Supplies ramped from zero, reference start-up
 * ==============================================================================
+.include benches/tune_table.inc
 
 * ------------------------------------------------------------------------------
 * Supplies
@@ -38,7 +39,11 @@ Rbip     bbs      bbip      50
 Rbin     bbs      bbin      50
 Rbqp     bbs      bbqp      50
 Rbqn     bbs      bbqn      50
-Xfmod    vdd  vdd18  0  vbn  bbip  bbin  bbqp  bbqn  0  0  0  0  vop  von  spq_fmod
+Xfmod    vdd  vdd18  0  vbn  bbip  bbin  bbqp  bbqn  0  0  0  0  vop  von
++        trim0  trim1  trim2  spq_fmod
+Vtr0     trim0    0        pwl(0 0 1u {vdd*tz0})
+Vtr1     trim1    0        pwl(0 0 1u {vdd*tz1})
+Vtr2     trim2    0        pwl(0 0 1u {vdd*tz2})
 Xtia     vdd18  0  vop  von  drp  drn                  spq_tia
 Xxfmr    drp  drn  vdd18  rfout  0                     spq_xfmr
 Rload    rfout    0         50

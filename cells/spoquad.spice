@@ -2,7 +2,7 @@
 * spoquad.spice  Transmit modulator and driver, top level
 * ==============================================================================
 .subckt spoquad vdd vdd18 vss bbip bbin bbqp bbqn lo1 lo2 lo3 lo4
-+ ctune0 ctune1 ctune2 ctune3 ctune4 vth rfout det flag
++ ctune0 ctune1 ctune2 ctune3 ctune4 vth rfout det flag trim0 trim1 trim2
 
 * ------------------------------------------------------------------------------
 * Bias
@@ -21,7 +21,7 @@ Xlo4    vdd  vss  lo4  l4                                    spq_lobuf
 * Filter-modulator and driver
 * ------------------------------------------------------------------------------
 Xfmod   vdd  vdd18  vss  vbn  bbip  bbin  bbqp  bbqn  l1  l2  l3  l4  vop  von
-+                                                            spq_fmod
++       trim0  trim1  trim2                                  spq_fmod
 Xtia    vdd18  vss  vop  von  drp  drn                       spq_tia
 Xtune   vdd  vss  drp  drn  ctune0  ctune1  ctune2  ctune3  ctune4
 +                                                            spq_ctune

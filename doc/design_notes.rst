@@ -445,6 +445,251 @@ fits of the same core give b/a of 0.358, 0 and 0.303 and T of 7.0, 0.11 and
 path at all. The path_loss, core_skirt and pole_pair rows hold these figures
 at every corner.
 
+1.21 The core from ratios
+-------------------------
+The core was redesigned so that the pole pair carries the skirt and the RF
+node does not regenerate. Each change below was first run as a variant of the
+schematic with the wiring of the previous drawn core added (as the mismatch
+bench builds it), in tx and step runs at tt and ss_cold and then at ff_hot,
+and the result was drawn and extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Before
+     - After
+     - Reason
+   * - R_in, C_in per pin
+     - 560 ohm, 16 pF MIM
+     - 100 ohm, 49 pF lv PMOS
+     - R_in counts twice in Z_S and dropped the tone before the sampler
+   * - C_B, SW_B
+     - 0.95 pF, 10 um
+     - 1.9 pF, 20 um
+     - Z_S from 1947 to 664 ohm
+   * - C_F, SW_LB
+     - 2.8 pF, 20 um
+     - 6.7 pF, 60 um
+     - a = Z_S C_a fell with Z_S, and a sets the 48 MHz skirt
+   * - C_Z, C_R, SW_Z and SW_R
+     - 8 pF, 0.36 pF, 5 um
+     - 16 pF, 0.62 pF, 10 um
+     - b grown with a, T = 18 ns
+   * - C_c
+     - 3 pF
+     - 6 pF
+     - gate at 0.87 of the RF node, so A A_Z - 1 rose by about 45 %
+   * - A_Z divider
+     - 28 units over 1
+     - 28 units over two switched trim units
+     - A A_Z held over the process corners
+   * - bias
+     - 13 mirror units
+     - 12, and 15 at ss by the bias trim
+     - power at tt, and the drain lag at ss
+
+The trims are set once per process corner from the tune table, as the tank
+code is. The A_Z tap code is 1 at tt, 0 at ss and 3 at ff, and the bias bit
+is set at ss only. C_1 stays at four units.
+
+The first drawing had C_1 of 3.5 units and 14 divider units, sized on the
+schematic with the old wiring, where it gave +0.27 and -0.04 dBm at tt with
+0.12 and 0.31 mS of loss. Extracted, the larger core added RF node
+capacitance: the loss rose to 0.45 and 0.63 mS, the tt sidebands fell to
+-1.83 and -0.42 dBm, and the tap read 0.816 and 0.752 at tt and ff_hot, under
+the 0.85 of the tap_ratio row, because 14 units left the tap too low before
+the trim. The drawn core now has four units of C_1 and 28 divider units. In
+``signoff sim signoff/spoquad.toml tx step`` runs of the extracted core it
+gives the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - upper, lower 8 MHz (dBm)
+     - -0.80, +0.39
+     - -4.52, +0.33
+     - +0.64, +0.73
+   * - skirt, and its part from the input node (dB)
+     - 17.59, 11.04
+     - 18.05, 12.31
+     - 16.85, 9.74
+   * - net loss per path, upper and lower (mS)
+     - 0.19, 0.14
+     - 1.52, 0.16
+     - 0.08, 0.15
+   * - input node, RF node (mV)
+     - 74.5, 62.8
+     - 70.6, 40.9
+     - 80.9, 70.9
+   * - gate over RF node, A gate to drain
+     - 0.870, 1.93
+     - 0.886, 1.87
+     - 0.849, 2.13
+   * - A_Z tap ratio
+     - 0.897
+     - 0.942
+     - 0.855
+   * - both rails (mW)
+     - 57.66
+     - 41.52
+     - 85.70
+
+The loss per path is positive on both sidebands at every corner, and the
+sidebands lie within 1.2 dB at tt and ff_hot, against 2.35 and 2.91 dB
+before. A A_Z, read as gate to drain times the tap, is 1.74, 1.76 and 1.82
+at tt, ss_cold and ff_hot. At ss_cold the passband still sits below the
+carrier and the upper sideband misses -2 dBm (note 1.25).
+
+1.22 Source impedance
+---------------------
+Each pin feeds two C_B, so Z_S = 2 (R_s + R_in) + 1/(f_LO C_B). Variants of
+the source were run on the schematic with the old wiring, each from the
+landed core with R_in cut to about 100 ohm and C_in raised to 48 pF (the
+base). The table gives tx figures (upper and lower 8 MHz in dBm, skirt and
+its part from the input node in dB, net loss per path upper and lower in mS).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Z_S (ohm)
+     - Corner
+     - Upper, lower
+     - Skirt, core
+     - Loss
+   * - base, C_1 4 units
+     - 1027
+     - tt
+     - +2.55, +1.02
+     - 15.9, 8.04
+     - -0.148, -0.002
+   * - base
+     - 1027
+     - ss_cold
+     - -2.39, +2.33
+     - 16.7, 9.87
+     - +0.228, -0.230
+   * - C_B 1.9 pF, SW_B 20 um, C_in 60 pF, C_1 4 units
+     - 664
+     - tt
+     - +2.14, +0.74
+     - 14.5, 4.77
+     - -0.238, -0.015
+   * - the same with C_1 3 units
+     - 664
+     - ss_cold
+     - -3.22, -1.12
+     - 15.3, 6.88
+     - +0.690, +0.373
+   * - the same with C_1 3.5 units
+     - 664
+     - ss_cold
+     - -2.07, +0.42
+     - 16.0, 7.66
+     - +0.211, -0.074
+
+A stiffer source raised the gain once C_1 stopped regenerating, by 0.3 to
+1.2 dB, and narrowed the ss_cold balance by 1.3 to 1.7 dB. R_in of 20 or
+50 ohm bought less Z_S than C_B did and took the input pole with it, C_B of
+2.4 pF gained only 0.2 dB over 1.9 pF for 10 um more gate per phase, and a
+30 um SW_1 lost 0.3 dB at ss_cold, because it adds junction to the RF node.
+Because a = Z_S C_a, the stiffer source cut the core skirt to 4.6 dB at tt,
+so C_F had to grow with it (note 1.23).
+
+1.23 Pole pair and the tap trim
+-------------------------------
+With the stiffer source the 48 MHz skirt follows a, that is C_F. Growing C_Z
+or C_R with C_F at 2.8 pF left the core skirt near 8 dB, and C_F of 5.6 to
+6.5 pF with C_c at 3 pF drooped by 2.9 to 3.2 dB at tt, because A A_Z - 1 was
+only about 0.37 after the trim. C_c of 6 pF puts the gate at 0.87 of the RF
+node and raises A A_Z - 1 by about 45 %, but with C_1 at 4 units the node
+then regenerated at tt. C_1 of 3 units with C_F 5.6 pF, C_Z 24 pF and C_R
+1.6 pF gave 12.2 to 13.4 dB of core skirt at the three corners, but its MIM
+(477 pF) is far over what the kit allows (note 1.26), and at ss_cold its
+upper sideband was -5.45 dBm with 1.2 mS of loss.
+
+A switched unit on the lower side of the 28-unit divider adds about 0.9 pF
+to the drain and took the drain lag from 10 to 17.5 degrees, so the trim
+units are 0.5 pF each and switched to vss by 36 um devices. The tap code is
+1 at tt, 0 at ss and 3 at ff, which holds A A_Z (gate to drain times the
+tap) within 2 % over the locked corners.
+
+The step fit splits the skirt between the input pole and the pole pair
+poorly once the input pole is near 8 ns, because tau_in trades against a and
+b/a. The tx figure core_skirt_db, read from the input node, is the one the
+core_skirt row takes.
+
+1.24 RF node, C_N and C_X (not adopted)
+---------------------------------------
+With every switch open (c1loop bench) the RF node keeps a negative
+conductance for any C_1 above about 0.75 unit, which would cost about 5 dB of
+gain, and a residual of 200 fF or more needs C_1 of 2.75 units or less. Two
+switched capacitors were tried on the schematic with the old wiring.
+
+A ratio-defined negative conductance C_N (half a unit per path, charged from
+the own A_Z tap in the path's phase and returned to the RF node two phases
+later) recovered little loss in tx and moved the balance by about -0.9 dB per
+unit, because it samples the lagging tap. On the common mode it damps. A
+second capacitor C_X, taken from the own tap in phase k and returned in phase
+k + 1, cancels the carry-over of the residual node capacitance and moved the
+balance by about +2.8 dB per unit, but it added about 0.48 mS of loss per
+unit, and with C_1 at 3 units the upper sideband fell to -4.8 dBm at ss_cold.
+Neither was built.
+
+1.25 Output at ss_cold (open)
+-----------------------------
+At ss_cold the weaker sideband misses -2 dBm because the net loss per path
+is near 1 mS there, against 0.1 to 0.3 mS at tt. The hv TIA device is slow at
+ss and -20 C, so the drain lag is largest there, and A is lowest, so C_1
+neutralises least. The attempts below were made, each in tx runs at ss_cold
+on the schematic with the old wiring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change at ss only
+     - Upper, lower (dBm)
+     - Loss (mS)
+   * - none (C_1 3 units, C_F 5 pF)
+     - -3.09, -1.22
+     - 0.98, 0.65
+   * - 25 % more -Gm1 bias (adopted as the bias trim)
+     - -1.76, -0.89
+     - 0.83, 0.76
+   * - bias trim with C_F 6.7 pF, C_Z 16 pF and C_1 3 units
+     - -3.97, -2.21
+     - 1.66, 1.18
+   * - the same with C_1 3.5 units
+     - -2.82, -1.90
+     - 1.02, 0.93
+   * - the same with half a unit more C_1, switched at ss
+     - -2.42, -1.15
+     - 0.70, 0.54
+   * - a full unit more C_1 at ss, C_F 5 pF
+     - step fit regenerates, balance -6.2 dB
+     -
+
+Three quarters of the extra C_1 and the bias help, but the loss stays above
+0.5 mS and the upper sideband below -2 dBm. More bias at ss takes -Gm1 out
+of saturation (gm1_room_v -0.002 V at 25 % with C_F 5 pF). The drawn core
+was then given four units of C_1 at every corner, sized on the extracted
+netlist (note 1.21).
+
+1.26 MIM per chip
+-----------------
+The kit's DRC deck recommends at most 174800 um2 of MIM per chip (MIM.gR),
+about 262 pF, and signoff's drc check fails a layout above it. The plan's
+budget of 500 pF therefore cannot be drawn. A first drawing with 48 pF of MIM
+input capacitor per pin held 213000 um2 and failed. The input capacitors are
+now inverted lv PMOS gates (12.2 fF/um2, measured in an ngspice AC run of a
+10 by 10 um device at 0.15 V on the gate and 1.2 V on the well), which leaves
+the MIM to the filter: 160200 um2 in the drawn core.
+
 2. Benches and measurement
 ==========================
 
@@ -590,6 +835,13 @@ ff_hot), at 1.30 mW a phase against 1.58 mW. A first stage of 1.2 um collapsed
 the pulse at ss, 85 C. The gap made the core ring at ss_cold (note 1.15), so
 the overlapping buffer stays, and lo_gap is open.
 
+For the redesigned core two milder skews were run in the lobuf bench with the
+previous core as the load. A stage 2 pull-up and a stage 3 pull-down of 12 um
+gave gaps of 13.9, 35.9 and 9.3 ps at tt, ss_cold and ff_hot, and a stage 3
+pull-down of 10 um alone 8.4, 24.8 and 6.5 ps. Pull-up and pull-down of 6 um
+collapsed the pulse at ss_cold. With every switch open the redesigned core
+still shows about -5 mS at its RF node (c1loop bench), so neither was built.
+
 5. Layout of the core
 =====================
 
@@ -631,7 +883,19 @@ script.
      - It sat more than 20 um from a substrate tie. Ties were placed beside
        it.
    * - MIM.g
-     - A single MIM above 5625 um2 fails. C_Z stays one 73 um unit.
+     - A single MIM above 5625 um2 fails. C_Z is built from 73 um units.
+   * - MIM.gR, redesigned core
+     - 213000 um2 of MIM with MIM input capacitors. They are PMOS gates
+       now (note 1.26).
+   * - LU.a at the input capacitors
+     - With 20 um fingers the single well tie left P+ more than 20 um from
+       an NWell tie. A second ntap row runs above the gate row.
+   * - LVS, 24 extra nets after the resize
+     - The switch straps named fixed strip numbers, so the new fingers of
+       SW_Z, SW_R and SW_B floated. The straps take every even or odd strip.
+   * - MIM.e in the planted divider slip
+     - The rerouted divider plane passed 0.46 um from a MIM edge. It runs
+       under tier 2 at 2 um from it.
 
 5.2 LO coupling
 ---------------
@@ -722,6 +986,16 @@ Under Icarus 13 a case statement over strings stopped with an operand width
 error, and a string parameter could not be passed down to an instance, so the model reads its
 parameter file through if-else compares and the benches name the file in a
 macro.
+
+6.5 Model of the redesigned core (open at tt)
+---------------------------------------------
+In the sign-off run of the redesigned core the model's upper 8 MHz tone lies
+1.05 dB below the transistors' at tt, against 1 dB allowed, and 0.11 and
+0.66 dB below at ss_cold and ff_hot. The step fit at tt puts T at its
+200 ns bound with b/a of 0.106, so the fitted positive path is nearly absent
+and the fitted response droops by 2.63 dB from 5 to 10 MHz. The input pole,
+now near 8 ns, trades against a and b/a in the fit (note 1.23). No change to
+the fit has been tried yet, and model_8m at tt is listed in signoff/pending.
 
 7. Test mode, logic and noise
 =============================

@@ -210,7 +210,83 @@ those runs, and the table gives what was done for each.
      - tune bench at every corner, tx at ff_hot (code 24 leaves three bits
        open)
 
-3. Open items
+3. Review of the drawn core
+===========================
+
+With the specification built, the drawn core was reviewed a third time. Its
+extracted netlist was run in tx records with one change at a time, and the
+revised plan was read by one reviewer with only the specification, the plan
+and the cells. The findings below led to the redesign of design notes,
+sections 1.20 to 1.26.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R18
+     - With the 560 ohm input resistor shorted the skirt fell from 18.18 to
+       9.35 dB at tt, so the input pole carried 8.8 dB of it, and at ss_cold
+       the step fit found no positive path.
+     - high
+     - R_in of 100 ohm, C_F, C_Z and C_R grown with the stiffer source, and
+       the input capacitor taken from an inverted PMOS gate.
+     - tx bench (core_skirt_db, the skirt from the input node), step bench
+       (b_over_a, t_ns), project rows core_skirt and pole_pair at every
+       corner
+   * - R19
+     - The net loss per path was -0.11 to +0.15 mS, because the drain lag
+       turned C_1 into a negative conductance of 3 to 5 mS.
+     - high
+     - C_1 cut to 3.5 units with a stiffer source, a 6 pF C_c and a lighter
+       divider, so the loss is positive on both sidebands at every corner.
+       A switched-capacitor negative conductance C_N was tried and not
+       adopted (note 1.24).
+     - tx bench (loss_upper_ms, loss_lower_ms), project row path_loss at
+       every corner, mismatch run
+   * - R20
+     - The input resistor stood twice in Z_S (1120 of 1947 ohm) and dropped
+       the tone by 1.9 dB at tt and 6.1 dB at ss_cold.
+     - high
+     - R_in 100 ohm and C_B 1.9 pF, so Z_S is 664 ohm.
+     - tx line-up (fin_mv, vi_mv, gate_ratio, gain_a, rfout_mv) at every
+       corner, in the README and the datasheet
+   * - R21
+     - A spread of A from 1.9 to 2.4 spreads A A_Z - 1 and b/a by about
+       1.3.
+     - high
+     - Two switched units on the lower side of each tap, set once per
+       process corner from the tune table, hold A A_Z within 2 % over the
+       locked corners.
+     - step bench (tap_ratio, b_over_a), tx bench (tap_ratio, gain_a), tune
+       table tests, project rows tap_ratio and pole_pair
+   * - R22
+     - Larger capacitors need larger switches, whose buffers would take the
+       power past 60 mW.
+     - high
+     - Switches sized first, the -Gm1 bias cut from 13 to 12 mirror units,
+       and the LO buffers kept.
+     - tx bench (power_vdd_mw, power_vdd18_mw), row power_typ
+   * - R23
+     - A loss window of 0.05 to 0.25 mS cannot hold over A with one C_1.
+     - high
+     - Not met at ss_cold, where the loss is about 1 mS. A bias trim at ss
+       and half a unit more C_1 at ss were tried (notes 1.25 and 1.26).
+     - project row path_loss, unmet at ss_cold and listed in signoff/pending
+   * - R24
+     - A 0.2 pF residual parts the sidebands by 1.3 to 1.8 dB at 500 ohm.
+     - medium
+     - C_1 set for the centre, so the sidebands lie within 1 dB at every
+       corner. With every switch open the residual is under 200 fF and the
+       node still shows a negative conductance, so the LO phases keep their
+       overlap.
+     - project rows balance and c1_residual; c1loop bench at every corner
+
+4. Open items
 =============
 
 R8 and R10 are closed for the locked corners: the skirt is 18.18, 16.54 and

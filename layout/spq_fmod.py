@@ -13,29 +13,32 @@ import pya
 # width; count is the m of the schematic (MIM units, mirror fingers).
 DEVICES = {
     # role    pcell      w       l      ng   count    schematic
-    "ri":   ("rppd",    2.0,    4.0,    1,   1),    # XRIIP XRIIN XRIQP XRIQN
-    "ci":   ("cmim",    73.0,   73.0,   1,   2),    # XCIIP XCIIN XCIQP XCIQN
-    "sb":   ("nmos",    10.0,   0.13,   2,   1),    # XSBP* XSBN*
-    "cb":   ("cmim",    25.0,   25.0,   1,   1),    # XCBP* XCBN*
+    "ri":   ("rppd",    2.0,    0.5,    1,   1),    # XRIIP XRIIN XRIQP XRIQN
+    "ci":   ("pmos",    400.0,  10.0,   20,  1),    # XCIIP XCIIN XCIQP XCIQN
+    "sb":   ("nmos",    20.0,   0.13,   4,   1),    # XSBP* XSBN*
+    "cb":   ("cmim",    35.5,   35.5,   1,   1),    # XCBP* XCBN*
     "s1":   ("nmos",    20.0,   0.13,   4,   1),    # XS1P* XS1N*
-    "slb":  ("nmos",    20.0,   0.13,   4,   1),    # XSLP* XSLN*
-    "cf":   ("cmim",    43.0,   43.0,   1,   1),    # XCFP* XCFN*
-    "sz":   ("nmos",    5.0,    0.13,   1,   1),    # XSZP* XSZN*
-    "cr":   ("cmim",    15.2,   15.2,   1,   1),    # XCRP* XCRN*
-    "sr":   ("nmos",    5.0,    0.13,   1,   1),    # XSRP* XSRN*
-    "cz":   ("cmim",    73.0,   73.0,   1,   1),    # XCZP* XCZN*
+    "slb":  ("nmos",    60.0,   0.13,   12,  1),    # XSLP* XSLN*
+    "cf":   ("cmim",    67.0,   67.0,   1,   1),    # XCFP* XCFN*
+    "sz":   ("nmos",    10.0,   0.13,   2,   1),    # XSZP* XSZN*
+    "cr":   ("cmim",    20.2,   20.2,   1,   1),    # XCRP* XCRN*
+    "sr":   ("nmos",    10.0,   0.13,   2,   1),    # XSRP* XSRN*
+    "cz":   ("cmim",    73.0,   73.0,   1,   2),    # XCZP* XCZN*
     "cd1":  ("cmim",    15.6,   15.6,   1,   28),   # XCDP1 XCDN1
-    "cd2":  ("cmim",    15.6,   15.6,   1,   1),    # XCDP2 XCDN2
+    "ct":   ("cmim",    18.2,   18.2,   1,   1),    # XCTP0 XCTP1 XCTN0 XCTN1
+    "st":   ("nmos",    36.0,   0.13,   6,   1),    # XSTP0 XSTP1 XSTN0 XSTN1
     "rt":   ("rppd",    0.5,    20.0,   1,   1),    # XRTP XRTN
     "c1":   ("cmim",    15.6,   15.6,   1,   4),    # XC1P XC1N
-    "cc":   ("cmim",    45.0,   45.0,   1,   1),    # XCCP XCCN
+    "cc":   ("cmim",    63.6,   63.6,   1,   1),    # XCCP XCCN
     "rg":   ("rppd",    0.5,    20.0,   1,   1),    # XRGP XRGN
     "m1":   ("nmos",    400.0,  0.13,   40,  1),    # XM1P XM1N
     "mr1":  ("nmos",    10.0,   0.13,   1,   1),    # XMR1
     "mr3":  ("nmosHV",  6.0,    0.45,   1,   1),    # XMR3
     "msf":  ("nmos",    10.0,   0.13,   2,   1),    # XMSF
     "mss":  ("nmos",    4.0,    1.0,    1,   2),    # XMSS
-    "mbn":  ("nmos",    4.0,    1.0,    1,   13),   # XMBN
+    "mbn":  ("nmos",    4.0,    1.0,    1,   12),   # XMBN
+    "mbt":  ("nmos",    4.0,    1.0,    1,   3),    # XMBT
+    "sbt":  ("nmos",    4.0,    0.13,   1,   1),    # XSBT
     "mpa":  ("pmosHV",  40.0,   0.45,   4,   1),    # XMPA
     "mpb":  ("pmosHV",  40.0,   0.45,   4,   1),    # XMPB
     "cnx":  ("cmim",    26.0,   26.0,   1,   1),    # XCNX
@@ -208,7 +211,7 @@ cell = Frame(path)
 
 # switch strip
 widths = {role: 0.68 + DEVICES[role][2] + (DEVICES[role][3] - 1) * (DEVICES[role][2] + 0.38)
-          for role in ("slb", "s1", "sb", "sz", "sr")}
+          for role in ("slb", "s1", "sb", "sz", "sr", "st")}
 DROP_X = 3.0 + widths["slb"] + widths["s1"] + widths["sb"] + 2 * 1.2 + 3.3
 sw_b = Mos(cell, "sb", DROP_X - 3.3 - widths["sb"], 0)
 sw_1 = Mos(cell, "s1", sw_b.x - 1.2 - widths["s1"], 0)
@@ -229,10 +232,10 @@ def odd(mos):
 
 
 # source and drain bars
-vip_bar = [sw_lb.strip(i) for i in odd(sw_lb)] + [sw_1.strip(i) for i in odd(sw_1)] + [sw_z.strip(0)]
-for mos, strips in ((sw_lb, odd(sw_lb)), (sw_1, odd(sw_1)), (sw_z, [0])):
-    for i in strips:
-        cell.via(mos.strip(i), T0, "Metal1", "Metal2")
+vip_strips = ((sw_lb, odd(sw_lb)), (sw_1, odd(sw_1)), (sw_z, even(sw_z)))
+vip_bar = [mos.strip(i) for mos, strips in vip_strips for i in strips]
+for x in vip_bar:
+    cell.via(x, T0, "Metal1", "Metal2")
 cell.box("Metal2", min(vip_bar) - 0.145, T0 - 0.25, max(vip_bar) + 0.145, T0 + 0.25)
 VIP_X = (sw_lb.x + widths["slb"] + 0.3, DROP_X + 0.3)
 for x in (VIP_X[0] + 0.3, DROP_X):
@@ -241,12 +244,12 @@ for mos, strips in ((sw_1, even(sw_1)), (sw_b, even(sw_b))):
     for i in strips:
         cell.via(mos.strip(i), T1, "Metal1", "Metal2")
 cell.box("Metal2", sw_1.strip(0) - 0.145, T1 - 0.25, sw_b.strip(sw_b.ng) + 0.145, T1 + 0.25)
-sw_z.strap([1], T1)
-sw_r.strap([0], T1)
+sw_z.strap(odd(sw_z), T1)
+sw_r.strap(even(sw_r), T1)
 cell.box("Metal2", sw_z.strip(1), T1 - 0.25, sw_r.strip(0), T1 + 0.25)
 sw_lb.strap(even(sw_lb), T2)
-sw_b.strap([1], T2)
-sw_r.strap([1], T2)
+sw_b.strap(odd(sw_b), T2)
+sw_r.strap(odd(sw_r), T2)
 
 # ptap row under the switches
 tap_box = tap(cell, "ptap1", 0.6, -2.2, PITCH - 1.2, 0.6)
@@ -317,12 +320,20 @@ Y_VSS = T1_TOP + 0.6
 cell.box("Metal5", 0, Y_VSS, PITCH, Y_VSS + 2.0)
 cell.box("Metal5", X_RC - 0.6, c_b["m5"].top - 0.1, X_RC + S_B + 0.6, Y_VSS + 0.1)
 
-# tier 2 holds the row's A_Z divider
+# tier 2 holds the row's A_Z divider, a trim unit beside each end
 Y_T2 = T1_TOP + 4.0
-units = DEVICES["cd1"][4] + DEVICES["cd2"][4]
-ROWS = math.ceil(units / int((4 * PITCH - 4.0 + UNIT_GAP) / (S_D + UNIT_GAP)))
+S_T = DEVICES["ct"][1]
+units = DEVICES["cd1"][4]
+ROWS = math.ceil(units / int((4 * PITCH - 4.0 - 2 * (S_T + UNIT_GAP) + UNIT_GAP) / (S_D + UNIT_GAP)))
 COLUMNS = math.ceil(units / ROWS)
-Y_T2_TOP = Y_T2 + ROWS * S_D + (ROWS - 1) * UNIT_GAP
+Y_CD_TOP = Y_T2 + ROWS * S_D + (ROWS - 1) * UNIT_GAP
+
+# The C_F bridges run under the trim units, so these sit one TopMetal1
+# space above the bridges' top edge.
+inset = {role: extent(pcell("cmim", w=um(DEVICES[role][1]), l=um(DEVICES[role][2])), "TopMetal1").bottom
+         for role in ("cd1", "ct")}
+Y_TRIM = Y_T2 + inset["cd1"] + 0.5 + 1.74 - inset["ct"]
+Y_T2_TOP = max(Y_CD_TOP, Y_TRIM + S_T)
 
 # tier 3: C_Z, bottom plate down to SW_R on a Metal3 line in the C_F gap
 Y_T3 = Y_T2_TOP + 9.0
@@ -394,17 +405,13 @@ def row(side):
 
     # A_Z divider units over tier 2
     x_array = (ROW_W - COLUMNS * S_D - (COLUMNS - 1) * UNIT_GAP) / 2
-    grid = {divmod(index, COLUMNS): "cd1" for index in range(units)}
-    top_row = sorted(col for rw, col in grid if rw == ROWS - 1)
-    ends = [top_row[i // 2] if i % 2 == 0 else top_row[-1 - i // 2] for i in range(DEVICES["cd2"][4])]
-    for col in ends:
-        grid[(ROWS - 1, col)] = "cd2"
-    plates = {(rw, col): mim(r, role, x_array + col * (S_D + UNIT_GAP), Y_T2 + rw * (S_D + UNIT_GAP))
-              for (rw, col), role in grid.items()}
+    positions = [divmod(index, COLUMNS) for index in range(units)]
+    plates = {(rw, col): mim(r, "cd1", x_array + col * (S_D + UNIT_GAP), Y_T2 + rw * (S_D + UNIT_GAP))
+              for rw, col in positions}
 
     # each C_F top plate bridges up into the plane; a bridge ends on whole
     # units, since a sliver of overlap would be narrower than TopMetal1 allows
-    bottom = [plates[(0, c)]["tm1"] for c in range(COLUMNS) if grid.get((0, c)) == "cd1"]
+    bottom = [plates[(0, c)]["tm1"] for c in range(COLUMNS) if (0, c) in plates]
     y_band, y_top = T1_TOP + 1.9, bottom[0].bottom + 0.5
     reach = UNIT_GAP + 1.7
     for k in range(4):
@@ -419,26 +426,47 @@ def row(side):
     # bottom and top plates of XCDP1 merge into one plane each
     for (rw, col), a in plates.items():
         for near in ((rw, col + 1), (rw + 1, col)):
-            if grid[(rw, col)] == grid.get(near) == "cd1":
+            if near in plates:
                 join(r, a, plates[near])
 
     # tap: Metal5 strip over the divider's bottom plates, TopMetal1 to C_Z
-    top_units = [plates[(ROWS - 1, col)] for col in top_row if grid[(ROWS - 1, col)] == "cd1"]
-    r.box("Metal5", min(u["x"] for u in top_units), Y_T2_TOP, max(u["x"] for u in top_units) + S_D, Y_T2_TOP + 4.6)
+    top_units = [a for (rw, col), a in plates.items() if rw == ROWS - 1]
+    r.box("Metal5", min(u["x"] for u in top_units), Y_CD_TOP, max(u["x"] for u in top_units) + S_D, Y_T2_TOP + 4.6)
     r.box("TopMetal1", c_z["x"], Y_T2_TOP + 1.9, 3 * PITCH + c_z["x"] + S_Z, c_z["tm1"].bottom + 0.5)
     for unit in top_units:
         r.via(unit["x"] + S_D / 2, Y_T2_TOP + 3.0, "Metal5", "TopMetal1")
-    for col in ends:
-        unit = plates[(ROWS - 1, col)]
+
+    # trim units beside the divider, each switched to vss beyond its row end
+    gates = []
+    for edge, outward in ((-3.0, -1), (ROW_W + 3.0, 1)):
+        x = x_array - UNIT_GAP - S_T if outward < 0 else x_array + COLUMNS * (S_D + UNIT_GAP)
+        unit = mim(r, "ct", x, Y_T2_TOP - S_T)
         r.box("TopMetal1", unit["tm1"].left + 0.5, unit["tm1"].top - 0.5, unit["tm1"].right - 0.5, Y_T2_TOP + 2.0)
 
-    # divider bottoms on vss go out to the row ends
-    for col in ends:
-        x = x_array + col * (S_D + UNIT_GAP)
-        y = Y_T2_TOP - S_D / 2
-        edge = -3.0 if col < COLUMNS / 2 else ROW_W + 3.0
-        r.box("Metal5", edge + (1.0 if edge > 0 else -1.0), y - 1.0, x + S_D / 2, y + 1.0)
-        r.via(edge, y, "Metal4", "Metal5", 2, 2)
+        # switch, drains at the unit's mid-height, sources on the spine
+        y = Y_T2_TOP - S_T / 2
+        wf = DEVICES["st"][1] / DEVICES["st"][3]
+        x_switch = edge + outward * 2.1 - (widths["st"] if outward < 0 else 0.0)
+        switch = Mos(r, "st", x_switch, y - 0.85 * wf)
+        switch.strap(odd(switch), y)
+        switch.strap(even(switch), y - 0.7 * wf)
+        x_tap = x_switch - 1.1 if outward < 0 else x_switch + widths["st"] + 0.5
+        tap(r, "ptap1", x_tap, switch.y, 0.6, wf)
+        r.via(x_tap + 0.3, y - 0.7 * wf, "Metal1", "Metal2")
+        r.wire("Metal2", x_tap + 0.3, y - 0.7 * wf, edge, y - 0.7 * wf, 0.5)
+        r.via(edge, y - 0.7 * wf, "Metal2", "Metal4", 2, 2)
+        x_drain = edge + outward * 1.5
+        r.wire("Metal2", x_drain, y, x_switch + widths["st"] / 2, y, 0.5)
+        r.via(x_drain, y, "Metal2", "Metal5")
+        plate = unit["m5"].left + 0.5 if outward < 0 else unit["m5"].right - 0.5
+        r.box("Metal5", x_drain + outward * 1.0, y - 1.0, plate, y + 1.0)
+
+        # gate out to the bit's Metal3 line
+        gx, gy = switch.gate(1)
+        x_line = x_tap + 0.3 + outward * 2.2
+        r.via(gx, gy, "Metal1", "Metal3")
+        r.wire("Metal3", gx, gy, x_line, gy, 0.4)
+        gates.append((x_line, gy))
 
     # DC return of the tap
     near, far = resistor(r, "rt", 2.0, Y_T2_TOP + 5.2, horizontal=True)
@@ -453,18 +481,25 @@ def row(side):
         r.via(edge, Y_VSS + 1.0, "Metal4", "Metal5", 2, 2)
         r.box("Metal1", min(edge, 0), tap_box.bottom, max(edge, ROW_W), tap_box.top)
         r.via(edge, (tap_box.bottom + tap_box.top) / 2, "Metal1", "Metal4", 2, 1)
+    return gates
 
 
 for side in ("p", "n"):
-    row(side)
+    TRIM_GATES = row(side)
 TOP_Y = Y_ROW + PATH_TOP
 band = Frame(top)
 Y_BUS = Y_ROW - 3.5
 
-# vss spines at both row ends, joined across the band
+# vss spines at both row ends, joined along both band edges
 for edge in (-3.0, ROW_W + 3.0):
     band.box("Metal4", edge - 0.8, -TOP_Y, edge + 0.8, TOP_Y)
-band.wire("Metal4", -3.0, BAND - 3.0, ROW_W + 3.0, BAND - 3.0, 1.0)
+for sign in (1, -1):
+    band.wire("Metal4", -3.0, sign * (BAND - 3.0), ROW_W + 3.0, sign * (BAND - 3.0), 1.0)
+
+# trim bits: one Metal3 line per bit from the P row's switch to the N row's
+for bit, (x, y) in enumerate(TRIM_GATES):
+    band.wire("Metal3", x, -Y_ROW - y, x, Y_ROW + y, 0.4)
+    band.label("Metal3", f"trim{bit}", x, 0)
 
 # LO feeds: one Metal3 line per phase from the P trunk to the N trunk
 for j, dx in enumerate(DROP):
@@ -630,35 +665,62 @@ for sign, net in ((1, "vop"), (-1, "von")):
 # ------------------------------------------------------------------------------
 # Input pole
 # ------------------------------------------------------------------------------
-_, S_CI, _, _, _ = DEVICES["ci"]
-X_CI = -13.0 - S_CI
+# Each pin's capacitor is an lv PMOS in inversion, gate on the input node and
+# source, drain and well on vdd, in a well of its own left of the rows.
 PORTS = {"fip": "bbip", "fqn": "bbqn", "fin": "bbin", "fqp": "bbqp"}
-Y_CI = {"fqn": Y_ROW + 36.0, "fip": Y_ROW + 40.0 + S_CI, "fqp": -Y_ROW - 36.0 - S_CI, "fin": -Y_ROW - 40.0 - 2 * S_CI}
+W_CI = 0.68 + DEVICES["ci"][2] + (DEVICES["ci"][3] - 1) * (DEVICES["ci"][2] + 0.38)
+H_CI = DEVICES["ci"][1] / DEVICES["ci"][3]
+X_CI = -13.0 - W_CI
+X_VDD = X_CI - 6.0
+Y_CI = {"fqn": Y_ROW + 36.0, "fip": Y_ROW + 52.0 + H_CI, "fqp": -Y_ROW - 36.0 - H_CI,
+        "fin": -Y_ROW - 52.0 - 2 * H_CI}
 for i, net in enumerate(BB):
-    bank = [mim(band, "ci", X_CI - u * (S_CI + UNIT_GAP), Y_CI[net]) for u in range(DEVICES["ci"][4])]
-    for a, b in zip(bank, bank[1:]):
-        join(band, a, b)
-    plate = bank[0]
-    yc = Y_CI[net] + S_CI / 2
+    y0 = Y_CI[net]
+    cap = Mos(band, "ci", X_CI, y0)
+    well = tap(band, "ntap1", X_CI, y0 - 3.0, W_CI, 0.6)
+    band.box("NWell", X_CI - 0.62, well.bottom - 0.62, X_CI + W_CI + 0.62, y0 + H_CI + 2.2)
+
+    # A second tie row over the gate row keeps the far end of each finger
+    # within the 20 um of LU.a; it is split where the gate leaves.
+    y_top = y0 + H_CI + 1.2
+    for x1, x2 in ((X_CI, cap.gate_x() - 1.5), (cap.gate_x() + 1.5, X_CI + W_CI)):
+        tap(band, "ntap1", x1, y_top - 0.3, x2 - x1, 0.6)
+
+    # source, drain and well tie to the vdd spine on Metal4
+    y_sd = y0 + H_CI / 2
+    cap.strap(range(cap.ng + 1), y_sd)
+    band.wire("Metal2", X_VDD, y_sd, X_CI, y_sd, 0.5)
+    y_well = (well.bottom + well.top) / 2
+    for x in (X_CI + 2.0, X_CI + W_CI / 2, X_CI + W_CI - 2.0):
+        band.via(x, y_well, "Metal1", "Metal3")
+        band.wire("Metal3", x, y_well, x, y_sd, 0.4)
+        band.via(x, y_sd, "Metal2", "Metal3")
+    for x in (X_CI + 2.0, X_CI + W_CI - 2.0):
+        band.via(x, y_top, "Metal1", "Metal3")
+        band.wire("Metal3", x, y_sd, x, y_top, 0.4)
+    band.via(X_VDD, y_sd, "Metal2", "Metal4", 2, 2)
+
+    # gate row up to the input node on TopMetal1
+    gx, gy = cap.gate(1)
+    yc = gy + 2.5
+    band.box("Metal1", gx - 0.5, gy, gx + 0.5, yc)
+    band.via(gx, yc, "Metal1", "TopMetal1")
     xf = -8.0 + i
     band.via(xf, yc, "Metal3", "TopMetal1")
-    band.box("TopMetal1", plate["tm1"].right - 0.5, yc - 0.82, xf + 0.82, yc + 0.82)
+    band.box("TopMetal1", gx - 0.82, yc - 0.82, xf + 0.82, yc + 0.82)
     y_bb = Y_ROW + Y_BB[i]
     band.wire("Metal3", xf, min(-y_bb, yc), xf, max(y_bb, yc), 0.4)
     for sign in (1, -1):
         band.via(xf, sign * y_bb, "Metal2", "Metal3")
 
-    # bottom plate to the vss spine
-    y = Y_CI[net] + 5.0
-    band.box("Metal5", plate["m5"].right - 0.5, y - 1.0, -2.0, y + 1.0)
-    band.via(-3.0, y, "Metal4", "Metal5", 2, 2)
-
-    # series resistor from the pin
-    x = bank[-1]["x"] - 6.0
-    near, far = resistor(band, "ri", x, yc)
+    # series resistor from the pin, above the capacitor's gate row
+    near, far = resistor(band, "ri", X_CI - 2.0, yc + 3.0, horizontal=True)
     band.via(far[0], far[1], "Metal1", "TopMetal1")
-    band.box("TopMetal1", far[0] - 0.82, far[1] - 0.82, bank[-1]["tm1"].left + 0.5, far[1] + 0.82)
+    band.box("TopMetal1", far[0] - 0.82, yc - 0.82, gx, far[1] + 0.82)
     band.label("Metal1", PORTS[net], near[0], near[1])
+
+# vdd spine of the input capacitors, down to the bias block's vdd column
+band.wire("Metal4", X_VDD, min(Y_CI.values()), X_VDD, max(Y_CI.values()) + H_CI, 1.0)
 
 # ------------------------------------------------------------------------------
 # Replica bias
@@ -672,7 +734,11 @@ m_bn = Mos(band, "mbn", x, Y_N)
 m_ss = Mos(band, "mss", m_bn.x + m_bn.width + 2.0, Y_N)
 m_sf = Mos(band, "msf", m_ss.x + m_ss.width + 2.0, Y_N)
 m_r3 = Mos(band, "mr3", m_sf.x + m_sf.width + 3.0, Y_N)
-strip_box = tap(band, "ptap1", x, Y_N - 2.0, -3.0 - x, 0.6)
+
+# bias trim: three more mirror units, switched in at ss by trim2
+m_bt = Mos(band, "mbt", x - 2.0 - (0.68 + 1.0 + 2 * 1.38), Y_N)
+s_bt = Mos(band, "sbt", m_bt.x - 3.0 - (0.68 + 0.13), Y_N)
+strip_box = tap(band, "ptap1", s_bt.x - 2.0, Y_N - 2.0, -3.0 - s_bt.x + 2.0, 0.6)
 
 
 def to_column(net, x1, y):
@@ -692,6 +758,18 @@ band.via(-3.0, (strip_box.bottom + strip_box.top) / 2, "Metal1", "Metal4", 2, 1)
 # drains and sources across to their columns
 m_bn.strap(odd(m_bn), Y_N + 3.4)
 to_column("pb", m_bn.strip(1), Y_N + 3.4)
+m_bt.strap(odd(m_bt), Y_N + 3.4)
+band.wire("Metal2", m_bt.strip(1), Y_N + 3.4, m_bn.strip(1), Y_N + 3.4, 0.5)
+
+# trim sources to the switch, switch source down to the strip
+m_bt.strap(even(m_bt), Y_N + 1.6)
+s_bt.strap([1], Y_N + 1.6)
+band.wire("Metal2", s_bt.strip(1), Y_N + 1.6, m_bt.strip(0), Y_N + 1.6, 0.5)
+s_bt.strap([0], Y_N + 0.6)
+x = s_bt.x - 1.0
+band.wire("Metal2", x, Y_N + 0.6, s_bt.strip(0), Y_N + 0.6, 0.5)
+band.wire("Metal2", x, Y_N + 0.6, x, (strip_box.bottom + strip_box.top) / 2, 0.5)
+band.via(x, (strip_box.bottom + strip_box.top) / 2, "Metal1", "Metal2")
 m_ss.strap(odd(m_ss), Y_N + 2.6)
 to_column("ng", m_ss.strip(1), Y_N + 2.6)
 m_sf.strap(even(m_sf), Y_N + 0.6)
@@ -705,9 +783,16 @@ m_r3.strap([1], Y_N + m_r3.wf - 0.6)
 to_column("nx", m_sf.gate_x(), Y_N + m_r3.wf - 0.6)
 
 # gates
-for mos in (m_bn, m_ss):
+for mos in (m_bt, m_bn, m_ss):
     gx, gy = mos.gate(1)
-band.box("Metal1", m_bn.gate_x(0), gy - 0.08, m_ss.gate_x(m_ss.ng - 1), gy + 0.08)
+band.box("Metal1", m_bt.gate_x(0), gy - 0.08, m_ss.gate_x(m_ss.ng - 1), gy + 0.08)
+
+# trim2 gate up to its pin on Metal3
+gx, gy = s_bt.gate(1)
+band.via(gx, gy, "Metal1", "Metal3")
+band.wire("Metal3", gx, gy, gx, gy + 6.0, 0.4)
+band.label("Metal3", "trim2", gx, gy + 5.0)
+gx, gy = m_ss.gate_x(), Y_N + m_ss.wf + 0.30
 band.via(m_ss.gate_x(), gy, "Metal1", "Metal2")
 Y_VBN = Y_N + m_r3.wf + 1.3
 band.wire("Metal2", m_ss.gate_x(), gy, m_ss.gate_x(), Y_VBN, 0.3)
@@ -759,6 +844,8 @@ for net in ("vdd", "vdd18", "vbn"):
 band.label("Metal4", "vss", -3.0, 0)
 band.via(COLUMN["ng"], Y_NG, "Metal2", "Metal3")
 band.via(COLUMN["nr"], Y_NR, "Metal2", "Metal3")
+band.wire("Metal4", X_VDD, Y_N + 1.0, COLUMN["vdd"], Y_N + 1.0, 1.0)
+band.via(COLUMN["vdd"], Y_N + 1.0, "Metal3", "Metal4")
 
 
 # ------------------------------------------------------------------------------

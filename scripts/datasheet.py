@@ -65,8 +65,8 @@ DIAGRAM = r"""
                                       |  \            /  |                |                       |
                                       |   +---C_1---+    |           [ctune 5 b]             [det]--[cmp]--flag
                                       +-[SW_LB, C_F]-----+                                              |
-                                      +-[SW_Z, C_R, SW_R, C_Z]--tap = 0.9 vo(own side)                 vth
- lo1..lo4 --[lobuf x4]-- every switch gate          [bias]-- vbn, vbp
+                                      +-[SW_Z, C_R, SW_R, C_Z]--tap = A_Z vo (own side), trim0 trim1   vth
+ lo1..lo4 --[lobuf x4]-- every switch gate          [bias]-- vbn, vbp      trim2: -Gm1 bias at ss
 """
 
 TAGS = {
@@ -411,6 +411,40 @@ def output_plot(run: Path, table: list[Entry], corners: list[str], path: Path,
             f"{points}\n\n.. figure:: {path.name}\n   :width: 90%\n")
 
 
+def lineup_text(run: Path, table: list[Entry]) -> str:
+    """Table of each stage's amplitude at 8 MHz, pin to rfout, from the tx records."""
+    measured = bench_corners(table, "tx")
+    if not measured:
+        raise DatasheetError(f"{run}: the run holds no row of the tx bench, so there is no "
+                             "line-up")
+    stages = [("input node after R_in (mV)", lambda v: v["fin_mv"]),
+              ("RF node (mV)", lambda v: v["vi_mv"]),
+              ("-Gm1 gate (mV)", lambda v: v["vi_mv"] * v["gate_ratio"]),
+              ("-Gm1 drain (mV)", lambda v: v["vi_mv"] * v["gate_ratio"] * v["gain_a"]),
+              ("rfout (mV)", lambda v: v["rfout_mv"]),
+              ("input node, lower sideband (mV)", lambda v: v["fin_lower_mv"]),
+              ("RF node, lower sideband (mV)", lambda v: v["vi_lower_mv"]),
+              ("net loss per path, upper and lower (mS)",
+               lambda v: f"{v['loss_upper_ms']:.3f}, {v['loss_lower_ms']:.3f}"),
+              ("skirt from the input node (dB)", lambda v: v["core_skirt_db"])]
+    figures = {}
+    for corner in measured:
+        try:
+            figures[corner] = tx_post.figures(run / "spec" / "tx" / corner)
+        except MeasureError as error:
+            raise DatasheetError(f"tx record at {corner}: {error}") from None
+    body = []
+    for name, value in stages:
+        cells = [value(figures[corner]) for corner in measured]
+        body += [f"   * - {name}"] + [f"     - {cell if isinstance(cell, str) else f'{cell:.4g}'}"
+                                      for cell in cells]
+    return "\n".join(
+        [f"The upper 8 MHz record of the tx bench gives the amplitude of each stage below, "
+         f"at {', '.join(measured)}. Each pin is driven with 100 mV peak through 50 ohm, so the "
+         f"pair carries 200 mV peak differential. The stages are read on the P side.", ""]
+        + list_table(["Stage"] + measured, [40] + [15] * len(measured), body))
+
+
 def step_plot(run: Path, table: list[Entry], path: Path) -> str:
     measured = bench_corners(table, "step")
     if not measured:
@@ -538,6 +572,7 @@ def main(argv=None) -> int:
 
         # plots go to a scratch folder first, so a failure leaves doc as it was
         plots = {
+            "Line-up at 8 MHz": lineup_text(run, table),
             "Output against baseband frequency":
                 output_plot(run, table, names, scratch / "datasheet_output.png", ROOT),
             "Step envelope and pole fit": step_plot(run, table, scratch / "datasheet_step.png"),

@@ -199,3 +199,29 @@ def test_model_curve_needs_its_parameter_file(tmp_path):
     _, _, table = build(make_run(tmp_path))
     with pytest.raises(DatasheetError, match="make model"):
         datasheet.output_plot(tmp_path, table, ["tt"], tmp_path / "out.png", tmp_path)
+
+
+def test_lineup_reads_each_stage(tmp_path):
+    from tests import test_tx_post
+    run = make_run(tmp_path)
+    row = datasheet.Row("pout_8m", "", "tx", "dBm", -2.0, None, ["tt"], False)
+    test_tx_post.records(run / "spec" / "tx" / "tt", fin=0.12, fin_lower=0.1, vi_lower=0.08)
+    text = datasheet.lineup_text(run, [datasheet.Entry(row, "tt", "", 0.0, "extracted")])
+    lines = text.splitlines()
+    for stage, value in (("input node after R_in (mV)", 120), ("RF node (mV)", 100),
+                         ("-Gm1 gate (mV)", 80), ("-Gm1 drain (mV)", 170), ("rfout (mV)", 250)):
+        cell = lines[lines.index(f"   * - {stage}") + 1]
+        assert float(cell.split("-", 1)[1]) == pytest.approx(value, rel=2e-3)
+
+
+def test_lineup_needs_tx_rows(tmp_path):
+    _, _, table = build(make_run(tmp_path))
+    with pytest.raises(DatasheetError, match="no row of the tx bench"):
+        datasheet.lineup_text(tmp_path, [entry for entry in table if entry.row.bench != "tx"])
+
+
+def test_lineup_needs_its_record(tmp_path):
+    run = make_run(tmp_path)
+    row = datasheet.Row("pout_8m", "", "tx", "dBm", -2.0, None, ["tt"], False)
+    with pytest.raises(DatasheetError, match="tx record at tt"):
+        datasheet.lineup_text(run, [datasheet.Entry(row, "tt", "", 0.0, "extracted")])

@@ -136,3 +136,31 @@ def test_render_bits_decode_every_code():
     for code in range(32):
         bits = [eval(formula, {"floor": np.floor, "tune_code": code}) for formula in formulas]
         assert sum(int(bit) << index for index, bit in enumerate(bits)) == code
+
+
+def python_of(expression):
+    """A SPICE parameter expression with nested a ? b : c in Python form."""
+    if "?" not in expression:
+        return expression
+    condition, rest = expression.split("?", 1)
+    then, other = rest.split(":", 1)
+    return f"({then.strip()}) if ({condition.strip()}) else ({python_of(other.strip())})"
+
+
+def test_render_core_trims_per_corner():
+    text = tune_table.render([("tt", 16, 1448.5, 35.5), ("ss_cold", 10, 1453.5, 36.1),
+                              ("ff_hot", 23, 1448.5, 34.9)])
+    params = {line.split("=", 1)[0].split()[1]: python_of(line.split("=", 1)[1].strip()[1:-1])
+              for line in text.splitlines() if line.startswith(".param t")}
+    for pcorner, corner in enumerate(tune_table.CORNERS):
+        scope = {"floor": np.floor, "pcorner": pcorner}
+        scope["tap_code"] = eval(params["tap_code"], scope)
+        code, bias = tune_table.TRIMS[corner]
+        assert scope["tap_code"] == code
+        assert eval(params["tz0"], scope) + 2 * eval(params["tz1"], scope) == code
+        assert eval(params["tz2"], scope) == bias
+
+
+def test_trims_lower_the_tap_at_ff_and_raise_the_bias_at_ss():
+    assert tune_table.TRIMS["ff_hot"][0] > tune_table.TRIMS["tt"][0] > tune_table.TRIMS["ss_cold"][0]
+    assert tune_table.TRIMS["ss_cold"][1] == 1 and tune_table.TRIMS["tt"][1] == 0

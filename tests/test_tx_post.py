@@ -2,6 +2,7 @@
 # test_tx_post.py  Figures of the transmit records
 # ==============================================================================
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -12,6 +13,7 @@ from measure import MeasureError
 F_LO = tx_post.F_LO
 PERIOD = 1 / F_LO
 STEP = 10e-12
+CORE = Path(__file__).resolve().parent / "cases" / "tx_core.spice"
 T = np.arange(0.0, 225e-9 + STEP / 2, STEP)
 
 
@@ -52,7 +54,7 @@ def dbm(v_peak):
 
 def test_known_record(tmp_path):
     records(tmp_path)
-    values = tx_post.figures(tmp_path)
+    values = tx_post.figures(tmp_path, CORE)
     assert values["pout8_upper_dbm"] == pytest.approx(dbm(0.25), abs=0.01)
     assert values["pout8_lower_dbm"] == pytest.approx(dbm(0.2), abs=0.01)
     assert values["pout8_dbm"] == pytest.approx(dbm(0.2), abs=0.01)
@@ -78,20 +80,20 @@ def test_known_record(tmp_path):
 @pytest.mark.parametrize("upper, lower", [(0.25, 0.2), (0.2, 0.25)])
 def test_output_takes_the_weaker_sideband(tmp_path, upper, lower):
     records(tmp_path, upper=upper, lower=lower)
-    values = tx_post.figures(tmp_path)
+    values = tx_post.figures(tmp_path, CORE)
     assert values["pout8_dbm"] == pytest.approx(dbm(0.2), abs=0.01)
     assert math.copysign(1, values["balance_db"]) == math.copysign(1, upper - lower)
 
 
 def test_tap_on_the_wrong_drain_is_negative(tmp_path):
     records(tmp_path, tap_sign=-1.0)
-    assert tx_post.figures(tmp_path)["tap_ratio"] == pytest.approx(-0.9, rel=5e-3)
+    assert tx_post.figures(tmp_path, CORE)["tap_ratio"] == pytest.approx(-0.9, rel=5e-3)
 
 
 @pytest.mark.parametrize("vop_dip, von_dip", [(0.2, 0.1), (0.1, 0.2)])
 def test_headroom_takes_the_worse_side(tmp_path, vop_dip, von_dip):
     records(tmp_path, vop_dip=vop_dip, von_dip=von_dip)
-    values = tx_post.figures(tmp_path)
+    values = tx_post.figures(tmp_path, CORE)
     assert values["gm1_room_v"] == pytest.approx(0.13 - 0.2, abs=1e-3)
 
 
@@ -100,14 +102,14 @@ def test_missing_record_fails(tmp_path, missing):
     records(tmp_path)
     (tmp_path / missing).unlink()
     with pytest.raises(MeasureError):
-        tx_post.figures(tmp_path)
+        tx_post.figures(tmp_path, CORE)
 
 
 def test_garbled_record_fails(tmp_path):
     records(tmp_path)
     (tmp_path / "tx8.txt").write_text("0 1 2\nx y z\n")
     with pytest.raises(MeasureError):
-        tx_post.figures(tmp_path)
+        tx_post.figures(tmp_path, CORE)
 
 
 def c_b():
@@ -121,7 +123,7 @@ def loss(v_in, v_rf):
 
 def test_path_loss_of_each_sideband(tmp_path):
     records(tmp_path, fin=0.12, fin_lower=0.10, vi_lower=0.08)
-    values = tx_post.figures(tmp_path)
+    values = tx_post.figures(tmp_path, CORE)
     assert values["loss_upper_ms"] == pytest.approx(loss(0.12, 0.1), rel=5e-3)
     assert values["loss_lower_ms"] == pytest.approx(loss(0.10, 0.08), rel=5e-3)
     assert values["loss_upper_ms"] == pytest.approx(0.110, abs=0.002)
@@ -130,7 +132,7 @@ def test_path_loss_of_each_sideband(tmp_path):
 @pytest.mark.parametrize("fin, fin_lower", [(0.12, 0.095), (0.095, 0.12)])
 def test_path_loss_takes_the_smaller_sideband(tmp_path, fin, fin_lower):
     records(tmp_path, fin=fin, fin_lower=fin_lower, vi_lower=0.1)
-    values = tx_post.figures(tmp_path)
+    values = tx_post.figures(tmp_path, CORE)
     assert values["loss_ms"] == pytest.approx(loss(0.095, 0.1), rel=5e-3)
     assert values["loss_ms"] < 0
 

@@ -17,6 +17,14 @@ that the RF node would otherwise carry from one path into the next. An
 sg13_hv common-gate TIA on the 1.8 V rail absorbs the -Gm1 current and drives
 a lumped 1.4:1 transformer of Q 10, tuned by a 5-bit cap_cmim bank.
 
+Each pin reaches its samplers through 100 ohm and a 49 pF inverted PMOS gate,
+so the source of a path is 664 ohm and the pole pair, not the input pole,
+carries most of the skirt. Three static trim pins are set once per process
+corner from the same generated table as the tank code (benches/tune_table.inc):
+trim0 and trim1 each switch a unit onto the lower side of the A_Z taps, which
+holds A A_Z within 3 % over the corners, and trim2 adds a quarter to the -Gm1
+bias at the slow corner.
+
 ```
  bbip bbin bbqp bbqn                                     vdd18 (centre tap)
    |    |    |    |                                            |
@@ -24,8 +32,8 @@ a lumped 1.4:1 transformer of Q 10, tuned by a 5-bit cap_cmim bank.
                                       |  \            /  |                |                       |
                                       |   +---C_1---+    |           [ctune 5 b]             [det]--[cmp]--flag
                                       +-[SW_LB, C_F]-----+                                              |
-                                      +-[SW_Z, C_R, SW_R, C_Z]--tap = 0.9 vo(own side)                 vth
- lo1..lo4 --[lobuf x4]-- every switch gate          [bias]-- vbn, vbp
+                                      +-[SW_Z, C_R, SW_R, C_Z]--tap = A_Z vo (own side), trim0 trim1   vth
+ lo1..lo4 --[lobuf x4]-- every switch gate          [bias]-- vbn, vbp      trim2: -Gm1 bias at ss
 ```
 
 ## 1. Results
@@ -252,9 +260,13 @@ make test    # pytest of the measurement code, then signoff run on each configur
 
 Both install the Python packages of requirements.txt first and draw the core
 (build/gds/spq_fmod.gds), because every bench simulates its extracted netlist.
-`make corners` runs the tx and step benches at the three corners, `make mc`
+`make typ` and `make corners` run every bench of their job (scripts/job.sh)
+and print each row's figure and verdict, and they fail only where a bench gave
+no figures, so a missed row does not stop the job. `make corners` runs the tx
+and step benches at the three corners, `make mc`
 the mismatch run at ss_cold, `make tune` writes the tune table
-(benches/tune_table.inc) from the tune bench, and `make crossed` runs benches
+(benches/tune_table.inc) from the tune bench, with the core trims of each
+process corner, and `make crossed` runs benches
 at the crossed corners (BENCHES="step c1loop" for the core). `make layout` draws
 the core, `make png` renders doc/spq_fmod_layout.png from it, `make pex`
 extracts it and `make post` runs tx and step on the extracted core at the
@@ -287,8 +299,8 @@ The project is laid out as below.
 | model | real-number model and its generated parameter files, one per corner |
 | logic | test sequencer spq_seq |
 | flow | OpenROAD flow settings, SDC and runner for spq_seq |
-| measure | single-bin DFT, envelope demodulation, pole fit, phasor ratio and model parameter files (Python) |
-| scripts | tune table generator, crossed-corner runner, datasheet generator |
+| measure | single-bin DFT, envelope demodulation, pole fit, phasor ratio, path loss and core skirt, and model parameter files (Python) |
+| scripts | bench job runner, tune table generator, crossed-corner runner, datasheet generator |
 | signoff | sign-off configurations, the locked limits and the pending list |
 | tests | pytest tests of the measurement code and the scripts, their inputs (cases) and the planted faults (faults) |
 | doc | design review, design notes, the generated datasheet and its plots, and the layout plot |

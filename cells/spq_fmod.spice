@@ -147,7 +147,7 @@ XSTN1  ttn1   trim1  vss   vss  sg13_lv_nmos  w=36u   l=0.13u  ng=6
 * Neutralisation
 * ------------------------------------------------------------------------------
 * The cross capacitors feed (A - 1) C_1 of charge back into each RF node. The
-* drain lags its RF node by 15 to 17 degrees, which turns part of C_1 into a
+* drain lags its RF node by 17 to 19 degrees, which turns part of C_1 into a
 * negative conductance, so C_1 is sized on the extracted core to leave the net
 * loss per path positive at every corner.
 XC1P   von    vip               cap_cmim      w=15.6u l=15.6u  m=4      ; 1.46 pF, four of the divider's unit

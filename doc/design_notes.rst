@@ -840,7 +840,8 @@ previous core as the load. A stage 2 pull-up and a stage 3 pull-down of 12 um
 gave gaps of 13.9, 35.9 and 9.3 ps at tt, ss_cold and ff_hot, and a stage 3
 pull-down of 10 um alone 8.4, 24.8 and 6.5 ps. Pull-up and pull-down of 6 um
 collapsed the pulse at ss_cold. With every switch open the redesigned core
-still shows about -5 mS at its RF node (c1loop bench), so neither was built.
+still shows -6.4 to -6.7 mS at its RF node (c1loop bench, drain lag 16.7 to
+19.2 degrees), so neither was built.
 
 5. Layout of the core
 =====================

@@ -289,22 +289,21 @@ sections 1.20 to 1.26.
 4. Open items
 =============
 
-R8 and R10 are closed for the locked corners: the skirt is 18.18, 16.54 and
-16.87 dB at tt, ss_cold and ff_hot on the extracted core. At the crossings
-where the core supply is low with hot or mixed passives the fitted skirt of
-the drawn core is 12.1 to 13.0 dB, and with ff transistors, wcs passives,
-85 C and the high supplies its step admits no stable fit.
+R8 and R10 are closed for the locked corners: the skirt of the redesigned
+core is 17.59, 18.05 and 16.85 dB at tt, ss_cold and ff_hot on the extracted
+core. The crossings of the previous core left a fitted skirt of 12.1 to
+13.0 dB where the core supply is low with hot or mixed passives, and the
+crossings have not been run on the redesigned core.
 
-R11, R13 and R16 are open, and so is the mismatch yield. The -Gm1 drain lags
-its RF node by 10 to 14 degrees, so C_1 adds a negative conductance of 3.2 to
-5.1 mS and the RF node regenerates (design notes, section 1.16). The
-sidebands are 2.35 dB apart at tt, 2.91 dB at ff_hot and 7.78 dB at ss_cold,
-where the weaker upper sideband misses -2 dBm. A phase lead at the -Gm1 gates
-holds the balance within 2.5 dB but takes 6 to 13 dB of gain, and more C_1
-at ss_cold moves the balance further (sections 1.17 and 1.18). The same
-regeneration spreads the gain over mismatch (section 1.19) and makes the
-open state of an LO gap unstable. The model's 10 MHz tone falls 3.49 dB
-below its 5 MHz tone at ss_cold, where the fitted passband is the narrow
-regenerative peak below the carrier, and three attempts on the core moved it
-by under half a decibel (design notes, section 6.3). Each of these is listed in
-signoff/pending.
+R19 and R20 are closed: the net loss per path is positive on both sidebands
+at every corner, and the tt and ff_hot sidebands lie within 1.2 dB. R11, R13,
+R16, R23 and R24 stay open at ss_cold. There the drain lags its RF node by
+16.7 degrees with every switch open and the passband sits below the carrier,
+so the upper sideband misses -2 dBm (-4.52 dBm), the balance is -4.85 dB, the
+model's 10 MHz tone falls 3.66 dB below its 5 MHz tone and the mismatch
+nominal droops by 4.16 dB, which fails 18 of 20 samples. With every switch
+open the RF node still shows about -6.5 mS, so the LO phases keep their
+overlap (R16). R18 is met at ss_cold but not at tt and ff_hot, where the
+skirt from the input node is 11.04 and 9.74 dB. Each of these is listed in
+signoff/pending with the attempts that were made (design notes, sections
+1.21 to 1.26 and 6.5).

@@ -38,113 +38,113 @@ bias at the slow corner.
 
 ## 1. Results
 
-The figures below come from `signoff sim` runs of each bench at the three
-locked corners, and `.ci/run` on a clean clone gave the same figures
-(section 6). The tx, step, model, c1loop and lobuf benches simulate the
-extracted netlist of the drawn core (capacitance only) with every other block
-as its schematic. The mismatch run puts the core's schematic back with every
-wiring capacitor of its extraction, as the specification holds that row on
-the schematic. The model rows come from the real-number model, fitted at each
-corner to that corner's transistor runs (section 2). doc/datasheet.rst,
-written by `make datasheet` from the sign-off run of section 6, gives every
-row at every corner with its margin and tag, and its plots.
+The figures below come from `signoff run signoff/spoquad.toml` on the
+redesigned core, and `.ci/run` on a clean clone gave the same figures
+(section 6). The tx, step, model, c1loop
+and lobuf benches simulate the extracted netlist of the drawn core
+(capacitance only) with every other block as its schematic. The mismatch run
+puts the core's schematic back with every wiring capacitor of its extraction,
+as the specification holds that row on the schematic. The model rows come
+from the real-number model, fitted at each corner to that corner's transistor
+runs (section 2). doc/datasheet.rst, written by `make datasheet` from the
+sign-off run of section 6, gives every row at every corner with its margin and
+tag, the line-up and its plots.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| main_tt, output at 8 MHz, weaker sideband (dBm) | at least -2 | -1.72 | | | met, extracted |
-| pout_8m, output at 8 MHz, weaker sideband (dBm) | at least -2 | -1.72 | -6.10 | -1.13 | missed at ss_cold, extracted |
-| skirt_48m, 8 MHz over 48 MHz, upper side (dB) | at least 15 | 18.18 | 16.54 | 16.87 | met, extracted |
-| power_typ, both rails (mW) | at most 60 | 59.76 | | | met, extracted |
-| pole_q, from the step fit | at most 1.5 | 0.60 | 0.86 | 0.70 | met, extracted (both configurations) |
-| mc_yield, samples kept of 20 | at least 0.95 | | 0.75 | | missed, schematic core with extracted wiring |
+| main_tt, output at 8 MHz, weaker sideband (dBm) | at least -2 | -0.80 | | | met, extracted |
+| pout_8m, output at 8 MHz, weaker sideband (dBm) | at least -2 | -0.80 | -4.52 | +0.64 | missed at ss_cold, extracted |
+| skirt_48m, 8 MHz over 48 MHz, upper side (dB) | at least 15 | 17.59 | 18.05 | 16.85 | met, extracted |
+| power_typ, both rails (mW) | at most 60 | 57.66 | | | met, extracted |
+| pole_q, from the step fit | at most 1.5 | 0.52 | 0.62 | 0.54 | met, extracted (both configurations) |
+| mc_yield, samples kept of 20 | at least 0.95 | | 0.10 | | missed, schematic core with extracted wiring |
 | det_delta (dB) | at least 10 | 15.02 | 14.58 | 15.39 | met, schematic |
 | det_flags, of 2 | at least 2 | 2 | 2 | 2 | met, schematic |
 | driver_mu | at least 1 | 1.019 | 1.016 | 1.024 | met, extracted core as the TIA input |
 | bias_start (uA) | 5 to 100 | 26.1 | 20.0 | 34.3 | met, extracted core as the load |
-| flat_5_10, 10 MHz over 5 MHz (dB) | -3 to 3 | -1.83 | -3.49 | -0.72 | missed at ss_cold, model |
-| model_8m, model minus transistors at 8 MHz (dB) | -1 to 1 | -0.60 | 0.39 | -0.27 | met, model against extracted |
-| cim3, stretch (dBc) | at most -40 | -32.4 | -38.3 | -33.5 | missed, model |
+| flat_5_10, 10 MHz over 5 MHz (dB) | -3 to 3 | -2.63 | -3.66 | -1.48 | missed at ss_cold, model |
+| model_8m, model minus transistors at 8 MHz (dB) | -1 to 1 | -1.05 | -0.11 | -0.66 | missed at tt, model against extracted |
+| cim3, stretch (dBc) | at most -40 | -37.6 | -40.6 | -36.9 | missed at tt and ff_hot, model |
 | seq_bench, failures | at most 0 | 0 | | | met, logic |
 | seq_cases, cases run | at least 3 | 4 | | | met, logic |
 | seq_reset, unknown outputs after reset | at most 0 | 0 | | | met, logic |
 | flow_drc, violations | at most 0 | 0 | | | met, routed sequencer |
-| flow_setup, worst setup slack (ns) | at least 0 | 4.58 | | | met, routed sequencer |
+| flow_setup, worst setup slack (ns) | at least 0 | 4.57 | | | met, routed sequencer |
 | flow_hold, worst hold slack (ns) | at least 0 | 0.12 | | | met, routed sequencer |
 | testmode, pass bits of 2 | at least 2 | 2 | | | met, extracted |
-| noise_48m, stretch, .noise estimate (dBc/Hz) | at most -150 | -167.8 | -162.0 | -168.8 | met, estimate on extracted |
+| noise_48m, stretch, .noise estimate (dBc/Hz) | at most -150 | -167.0 | -161.5 | -167.7 | met, estimate on extracted |
 
 The project adds rows of its own for the design review. The tx, step and
-c1loop rows are judged on the extracted core.
+c1loop rows are judged on the extracted core. path_loss takes the smaller of
+the two sidebands' net loss per path.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| sideband, wanted over image (dB) | at least 30 | 50.95 | 26.84 | 49.05 | missed at ss_cold |
-| balance, upper over lower sideband (dB) | -1 to 1 | 2.35 | -7.78 | 2.91 | missed |
-| c1_residual, RF node with every switch open (fF) | at least 200 | -24.3 | 74.3 | -57.9 | missed |
-| tap_ratio, A_Z tap over own drain | 0.85 to 0.95 | 0.933 | 0.935 | 0.929 | met |
-| lo_gap, adjacent LO phases at 0.35 V (ps) | at least 0 | -10.6 | -7.9 | -8.1 | missed |
-| vi_budget, RF node at 8 MHz (mV) | at least 60 | 75.3 | | | met |
-| gm1_headroom, least V_DS - V_DSAT (V) | at least 0 | 0.065 | 0.079 | 0.084 | met |
-| hv_headroom, least V_DS - V_DSAT (V) | at least 0 | 0.505 | 0.740 | 0.383 | met |
-| fit_match, step fit error (%) | at most 5 | 0.91 | 2.35 | 0.60 | met |
-| gm1_vds_off, -Gm1 drain on the ramp (V) | at most 1.5 | 0.46 | 0.57 | 0.55 | met |
+| sideband, wanted over image (dB) | at least 30 | 40.70 | 31.40 | 48.29 | met |
+| balance, upper over lower sideband (dB) | -1 to 1 | -1.19 | -4.85 | -0.09 | missed at tt and ss_cold |
+| path_loss, net loss per path (mS) | 0.05 to 0.25 | 0.143 | 0.164 | 0.077 | met |
+| core_skirt, skirt from the input node (dB) | at least 12 | 11.04 | 12.31 | 9.74 | missed at tt and ff_hot |
+| pole_pair, fitted b/a | 0.3 to 0.75 | 0.106 | 0 | 1.19 | missed |
+| c1_residual, RF node with every switch open (fF) | at least 200 | 176 | 94 | 151 | missed |
+| tap_ratio, A_Z tap over own drain | 0.85 to 0.95 | 0.899 | 0.942 | 0.860 | met |
+| lo_gap, adjacent LO phases at 0.35 V (ps) | at least 0 | -14.7 | -9.7 | -12.5 | missed |
+| vi_budget, RF node at 8 MHz (mV) | at least 60 | 62.8 | | | met |
+| gm1_headroom, least V_DS - V_DSAT (V) | at least 0 | 0.114 | 0.041 | 0.140 | met |
+| hv_headroom, least V_DS - V_DSAT (V) | at least 0 | 0.553 | 0.718 | 0.432 | met |
+| fit_match, step fit error (%) | at most 5 | 0.77 | 1.74 | 0.57 | met |
+| gm1_vds_off, -Gm1 drain on the ramp (V) | at most 1.5 | 0.48 | 0.57 | 0.57 | met |
 | det_load, detector input (fF) | at most 50 | 20.8 | 20.6 | 21.2 | met |
 
+The line-up below follows the upper 8 MHz tone from the pin to rfout in the
+same tx runs (extracted core). Each pin is driven with 100 mV peak through
+50 ohm.
+
+| Stage | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| input node after R_in (mV) | 74.5 | 70.6 | 80.9 |
+| RF node (mV) | 62.8 | 40.9 | 70.9 |
+| gate over RF node | 0.870 | 0.886 | 0.849 |
+| A, gate to drain | 1.93 | 1.87 | 2.13 |
+| rfout (mV) | 288 | 188 | 340 |
+| net loss per path, upper and lower (mS) | 0.19, 0.14 | 1.52, 0.16 | 0.08, 0.15 |
+| upper, lower sideband (dBm) | -0.80, +0.39 | -4.52, +0.33 | +0.64, +0.73 |
+| core and driver rails (mW) | 9.19, 48.47 | 6.93, 34.60 | 11.78, 73.92 |
+
 The same runs print the figures below, which gate nothing. The transistor
-CIM3 is the counter-IM3 at f_LO - 24 MHz of the 8 MHz record; the binding
-cim3 row is judged on the model. The last two lines come from the c1loop
-bench, with every switch open.
+CIM3 is the counter-IM3 at f_LO - 24 MHz of the 8 MHz record. The last two
+lines come from the c1loop bench, with every switch open.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| upper sideband at 8 MHz (dBm) | 0.62 | -6.10 | 1.78 |
-| lower sideband at 8 MHz (dBm) | -1.72 | 1.68 | -1.13 |
-| fitted natural frequency (MHz) | 10.6 | 9.7 | 10.9 |
-| fitted 5-to-10 MHz droop (dB) | -2.14 | -3.80 | -0.83 |
-| RF gain A, drain over RF node | 1.62 | 1.51 | 1.74 |
-| transistor CIM3 (dBc) | -32.4 | -38.4 | -33.5 |
-| RF node conductance (mS) | -4.02 | -5.05 | -3.20 |
-| drain lag behind the RF node (degrees) | 11.7 | 14.2 | 9.9 |
+| fitted natural frequency (MHz) | 15.5 | 7.5 | 19.0 |
+| fitted 5-to-10 MHz droop (dB) | -2.87 | -3.91 | -1.62 |
+| RF gain, drain over RF node (step) | 1.67 | 1.63 | 1.80 |
+| transistor CIM3 (dBc) | -37.7 | -40.6 | -36.9 |
+| RF node conductance (mS) | -6.73 | -6.49 | -6.45 |
+| drain lag behind the RF node (degrees) | 18.9 | 16.7 | 19.2 |
 
-The negative conductance comes from the lag of the -Gm1 drain, which turns
-the neutralising C_1 into a partly resistive coupling, so the RF node
-regenerates. Its spread over the corners is why the sidebands part at
-ss_cold, why the gain spreads over mismatch, and why an LO gap would make the
-core ring (design notes, sections 1.16 to 1.19).
+The redesigned core holds its net loss per path positive on both sidebands at
+every corner, so the RF node no longer regenerates in operation, and the
+sidebands lie within 1.2 dB at tt and ff_hot (2.35 and 2.91 dB before). At
+ss_cold the passband still sits below the carrier. The upper sideband's loss
+is 1.5 mS there, so it misses -2 dBm, the fitted droop of the step is 3.9 dB
+and the mismatch nominal droops by 4.16 dB, which fails most samples on the
+4 dB limit (design notes, sections 1.21 to 1.26). With every switch open the
+RF node still shows about -6.5 mS, so the LO phases keep their overlap.
 
-signoff/fmod.toml passes on its own: zero DRC errors, an LVS match of 102
-devices and 14 ports, capacitance extraction (2825 fF of wiring on a
-496 by 460 um cell), pole_q on the extracted core at every corner, and the
-planted layout slip caught by LVS. In signoff/spoquad.toml the planted
-divider slip is caught by tap_ratio. The schematic of the core gives the
-figures below in `signoff sim ... --schematic` runs, without wire loads.
+signoff/fmod.toml passes on its own: zero DRC errors, an LVS match of 127
+devices and 17 ports, capacitance extraction (5903 fF of wiring on a cell of
+0.46 mm2), pole_q on the extracted core at every corner, and the planted
+layout slip caught by LVS. In signoff/spoquad.toml the planted divider slip is
+caught by tap_ratio. The core holds 160200 um2 of MIM, under the kit's
+recommended 174800 um2 per chip, and its input capacitors are PMOS gates for
+that reason.
 
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| pout8_dbm, weaker sideband (dBm) | -3.67 | -4.88 | -2.40 |
-| upper, lower sideband at 8 MHz (dBm) | 5.19, -3.67 | 1.71, -4.88 | 4.17, -2.40 |
-| skirt, upper side (dB) | 20.8 | 21.9 | 17.4 |
-| pole Q, fitted natural frequency (MHz) | 1.20, 7.4 | 0.76, 14.4 | 1.13, 11.1 |
-| tap_ratio | 0.960 | 0.963 | 0.957 |
-| gm1_headroom (V) | -0.061 | -0.055 | 0.013 |
-| both rails (mW) | 61.07 | 38.53 | 88.59 |
-
-Without the wiring of the drawn core, four units of C_1 over-neutralise the RF
-node: the upper sideband is 6.6 to 8.9 dB stronger, -Gm1 leaves saturation on
-the upper-sideband swing, and the supply power at tt exceeds 60 mW. C_1 was
-sized on the extracted core (design notes, section 1.10), so the schematic of
-the core is not expected to meet the rows on its own.
-
-The crossed corners were run outside CI with `make crossed`. Detector,
-start-up, driver stability and the tune bench hold every row at ten crossings
-of process, passives, supply and temperature. The drawn core's step and
-c1loop benches were run at the same crossings (design notes, section 1.14).
-Its fitted gain spreads from -2.6 to 12.7 dB, the fitted skirt falls to
-12.1 to 13.0 dB wherever the core supply is low with hot or mixed passives,
-and with ff transistors, wcs passives, 85 C and the high supplies the step
-admits no stable fit. The tank sits 150 MHz off the carrier where the
-passives cross the transistors, because the tune code follows the process
-corner. These cases are listed in signoff/pending.
+The crossed corners (`make crossed`) were not run on the redesigned core. On
+the previous core the detector, start-up, driver stability and the tune bench
+held every row at ten crossings, and the core's own step fit fell to 12.1 to
+13.0 dB of skirt at three of them (design notes, section 1.14). These cases
+are listed in signoff/pending.
 
 ## 2. Model
 
@@ -182,23 +182,26 @@ model bench.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| model, upper 8 MHz (dBm) | 0.02 | -5.71 | 1.52 |
-| transistors, upper 8 MHz (dBm) | 0.62 | -6.10 | 1.78 |
-| model, lower 8 MHz (dBm) | -1.81 | 0.85 | -1.57 |
-| transistors, lower 8 MHz (dBm) | -1.72 | 1.68 | -1.13 |
-| model minus transistors, lower (dB) | -0.09 | -0.83 | -0.44 |
-| flat_db, model (dB) | -1.83 | -3.49 | -0.72 |
-| CIM3, model and transistors (dBc) | -32.4 | -38.3 | -33.5 |
-| fitted Q, natural frequency (MHz) | 0.60, 10.6 | 0.86, 9.7 | 0.70, 10.9 |
-| kappa | 0.020 - 0.208j | -0.134 + 1.209j | 0.008 - 0.361j |
-| c3 (1/V^2) | 2.98 | 10.4 | 1.88 |
+| model, upper 8 MHz (dBm) | -1.85 | -4.62 | -0.02 |
+| transistors, upper 8 MHz (dBm) | -0.80 | -4.52 | +0.64 |
+| model, lower 8 MHz (dBm) | +0.12 | +0.60 | +0.29 |
+| transistors, lower 8 MHz (dBm) | +0.39 | +0.33 | +0.73 |
+| model minus transistors, lower (dB) | -0.26 | +0.27 | -0.44 |
+| flat_db, model (dB) | -2.63 | -3.66 | -1.48 |
+| CIM3, model and transistors (dBc) | -37.6 | -40.6 | -36.9 |
+| fitted Q, natural frequency (MHz) | 0.52, 15.5 | 0.62, 7.5 | 0.54, 19.0 |
+| fitted a, b, T (ns) | 12.6, 1.34, 200 | 24.8, 0, 0.1 | 5.4, 6.4, 21.0 |
+| kappa | 0.175 + 0.373j | -0.061 + 0.700j | 0.041 + 0.137j |
+| c3 (1/V^2) | 4.15 | 5.30 | 1.94 |
 
 The cubic is fitted at the one level of the 8 MHz record, so the model's CIM3
 equals the transistors' there by construction and the cim3 row reads the
 transistors' counter-IM3 through the model (design notes, section 6.2). At
-ss_cold the fit puts the passband about 8 MHz below the carrier, as the
-transistors' balance of -7.78 dB does, and the upper sideband droops by
-3.49 dB from 5 to 10 MHz (design notes, section 6.3).
+ss_cold the fit finds no positive path (b = 0, T at its lower bound) and puts
+the passband below the carrier, as the transistors' balance of -4.85 dB does,
+and the upper sideband droops by 3.66 dB from 5 to 10 MHz. At tt the fit puts
+T at its upper bound, and the model's upper tone lies 1.05 dB below the
+transistors' (design notes, sections 6.3 and 6.5).
 
 ## 3. Test mode
 
@@ -246,8 +249,8 @@ and vth is the det bench's 0.12 V.
 |---|---|
 | seqtb | failures 0, cases 4 |
 | seqreset | unknown outputs 0 over 5120 checks |
-| flow | violations 0, setup slack 4.58 ns (flag input, 5 ns bound), hold slack 0.12 ns |
-| testmode | passes 2; det 878 mV in band and 34 mV at the offset against 120 mV; flag fell 95 ns after sel |
+| flow | violations 0, setup slack 4.57 ns (flag input, 5 ns bound), hold slack 0.12 ns |
+| testmode | passes 2; det 765 mV in band and 28 mV at the offset against 120 mV |
 
 ## 4. Set-up
 

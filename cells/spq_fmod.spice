@@ -182,6 +182,6 @@ XCNX   nx     vss               cap_cmim      w=26u   l=26u             ; 1 pF, 
 * mirror units are switched in there, once per process corner, from the tune
 * table. The extra 25 % of current lifts the weaker sideband by 1.3 dB.
 XMBT   pb     vbn    bt    vss  sg13_lv_nmos  w=4u    l=1u     ng=1  m=3 ; 75 uA, on at ss only
-XSBT   bt     trim2  vss   vss  sg13_lv_nmos  w=4u    l=0.13u  ng=1     ; switch, drops under 10 mV
+XSBT   bt     trim2  vss   vss  sg13_lv_nmos  w=4u    l=0.13u  ng=1     ; switch in the sources of the trim units
 
 .ends spq_fmod

@@ -674,11 +674,19 @@ on the schematic with the old wiring.
      - step fit regenerates, balance -6.2 dB
      -
 
-Three quarters of the extra C_1 and the bias help, but the loss stays above
-0.5 mS and the upper sideband below -2 dBm. More bias at ss takes -Gm1 out
+The extra C_1 and the bias help, but the loss stays above 0.5 mS and the
+upper sideband below -2 dBm. More bias at ss takes -Gm1 out
 of saturation (gm1_room_v -0.002 V at 25 % with C_F 5 pF). The drawn core
 was then given four units of C_1 at every corner, sized on the extracted
 netlist (note 1.21).
+
+The mismatch run of the drawn core (schematic with its extracted wiring, 20
+samples at ss_cold) keeps 2 of 20. Its nominal has 6.02 dB of fitted gain,
+Q 0.66 and -4.16 dB of droop. The samples' gain spreads only from 5.65 to
+6.14 dB (sigma 0.13 dB, against 0.96 dB on the previous core, whose RF node
+regenerated), so every sample stays within 1.5 dB of the nominal, but their
+droop runs from 3.93 to 4.48 dB and 18 of them exceed the 4 dB limit. The
+droop follows the passband's offset below the carrier at ss_cold.
 
 1.26 MIM per chip
 -----------------

@@ -72,7 +72,7 @@ tag, the line-up and its plots.
 | flow_setup, worst setup slack (ns) | at least 0 | 4.57 | | | met, routed sequencer |
 | flow_hold, worst hold slack (ns) | at least 0 | 0.12 | | | met, routed sequencer |
 | testmode, pass bits of 2 | at least 2 | 2 | | | met, extracted |
-| noise_48m, stretch, .noise estimate (dBc/Hz) | at most -150 | -167.0 | -161.5 | -167.7 | met, estimate on extracted |
+| noise_48m, stretch, .noise estimate (dBc/Hz) | at most -150 | -164.5 | -162.6 | -164.5 | met, estimate on extracted |
 
 The project adds rows of its own for the design review. The tx, step and
 c1loop rows are judged on the extracted core. path_loss takes the smaller of
@@ -310,37 +310,53 @@ The project is laid out as below.
 
 ## 6. CPU time
 
-`.ci/run` on a clean clone of commit 95d4930, with HOME an empty folder and
-nothing else running on an 8-core machine, took 30.1 minutes of wall time and
-172.0 CPU-minutes (user plus sys), and exited 0. Its two sign-off runs gave
-the figures of sections 1 to 3: SIGNOFF PASS for fmod and SIGNOFF OPEN for
-spoquad, with everything that failed listed in signoff/pending and the three
-planted faults of spoquad caught, and doc/datasheet.rst was written from it.
-Each figure below is the time from the first to the last file of a run in
-build/signoff. The two configurations run at once and share the cores, so a
-run that overlapped more runs than there are cores took longer than its own
-CPU time (the model runs of the planted swap, late in the run, took about
-half as long as the clean ones). The model bench runs its step and its tone
-records side by side.
+`.ci/run` on a clean clone of commit 254f749, with HOME an empty folder and
+nothing else running on an 8-core machine, took 41.7 minutes of wall time and
+231.5 CPU-minutes (user 229.7, sys 1.8), and exited 0. That is over the
+project's budget of 200 CPU-minutes, which a 2-core machine needs to finish
+within 120 minutes, and over the 30 minutes aimed at on 8 cores. The
+redesigned core is larger and slower to simulate than the one it replaced,
+which took 172.0 CPU-minutes, and the mismatch run alone grew from 80.5 to
+100.5 minutes. The budget is open (section 7). Its two sign-off runs gave the
+figures of sections 1 to 3: SIGNOFF PASS for fmod, and SIGNOFF OPEN for
+spoquad with everything that failed listed in signoff/pending, the planted
+divider slip and sequencer slip caught, and the planted Q-pair swap listed
+there because model_8m, which it targets, misses at tt without it.
+doc/datasheet.rst was written from that run. Each figure below is the time
+from the first to the last file of a run in build/signoff. The two
+configurations run at once and share the cores, so a run that overlapped more
+runs than there are cores took longer than its own CPU time. The model bench
+runs its step and its tone records side by side, and a planted fault runs its
+corners side by side.
 
 | Bench | Runs | Minutes per run | Minutes in all |
 |---|---|---|---|
-| mc (sample and nominal step runs, schematic core with extracted wiring) | 20 | 3.6 to 5.2 | 80.5 |
-| tx (three 0.225 us records, extracted core) | 3 | 10.7 to 10.9 | 32.3 |
-| model (0.15 us step and two 0.225 us records, extracted core, then Icarus) | 3 | 7.3 to 7.6 | 22.3 |
-| planted Q-pair swap (model at three corners) | 3 | 4.0 to 4.2 | 12.2 |
-| step, fmod.toml | 3 | 2.8 to 2.9 | 8.4 |
-| step (0.15 us, extracted core), spoquad.toml | 3 | 1.8 to 2.1 | 5.9 |
-| planted divider slip (step at three corners) | 3 | 1.3 to 1.5 | 4.1 |
-| testmode (0.32 us record, extracted core, sequencer in Icarus) | 1 | 3.1 | 3.1 |
-| lobuf | 3 | 1.0 | 2.9 |
-| flow (OpenROAD, two threads) | 1 | 2.1 | 2.1 |
-| det, startup, drvstab, c1loop, noise, seqtb, seqreset, planted sequencer slip | 20 | under 0.5 | 3.4 |
+| mc (sample and nominal step runs, schematic core with extracted wiring) | 20 | 4.6 to 7.0 | 100.5 |
+| tx (three 0.225 us records, extracted core) | 3 | 12.9 to 13.5 | 39.8 |
+| model (0.15 us step and two 0.225 us records, extracted core, then Icarus) | 3 | 9.1 to 9.6 | 28.0 |
+| step, fmod.toml | 3 | 4.7 to 4.9 | 14.4 |
+| planted Q-pair swap (model at three corners) | 1 | 12.6 | 12.6 |
+| lobuf | 3 | 2.7 to 2.8 | 8.3 |
+| step (0.15 us, extracted core), spoquad.toml | 3 | 2.3 to 2.4 | 7.1 |
+| testmode (0.32 us record, extracted core, sequencer in Icarus) | 1 | 5.2 | 5.2 |
+| planted divider slip (step at three corners) | 1 | 4.5 | 4.5 |
+| flow (OpenROAD, two threads) | 1 | 3.2 | 3.2 |
+| startup | 3 | 1.0 | 3.0 |
+| det, drvstab, c1loop, noise, seqtb, seqreset, planted sequencer slip | 15 | under 0.6 | 3.3 |
 
 An extracted core takes three to four times as long to simulate as its
 schematic, because every finger of a multi-finger device is a device of its
-own and about 600 wiring capacitors are added. The tx records were cut from
+own and about 640 wiring capacitors are added. The tx records were cut from
 0.35 to 0.225 us for this reason (design notes, section 2.4), and the
 command benches merge the parallel fingers into one device each, which
 halves their time and leaves their figures unchanged (design notes, section
-2.5). Before the merge the tx bench alone took 63 CPU-minutes.
+2.5).
+
+## 7. Open items
+
+Everything that fails in sign-off is listed in signoff/pending with its best
+figure. The redesigned core misses -2 dBm on its upper sideband at ss_cold,
+its mismatch run keeps 2 of 20 samples on the droop limit, the model misses
+the transistors by 1.05 dB at tt, and the crossed corners have not been run
+on it. Outside sign-off, `.ci/run` takes 231.5 CPU-minutes against the
+project's budget of 200.

@@ -43,12 +43,13 @@ def mim_farads(cell: Path, device: str) -> float:
     if not Path(cell).is_file():
         raise MeasureError(f"{cell}: no such file")
     for line in Path(cell).read_text().splitlines():
-        fields = line.split(";")[0].split()
+        body = line.split(";")[0]
+        fields = body.split()
         if fields and fields[0] == device:
-            size = MIM_SIZE.search(line.split(";")[0])
+            size = MIM_SIZE.search(body)
             if "cap_cmim" not in fields or size is None:
                 raise MeasureError(f"{device} in {cell} is not a sized cap_cmim")
-            count = re.search(r"\bm=(\d+)", line.split(";")[0])
+            count = re.search(r"\bm=(\d+)", body)
             w, l = float(size[1]), float(size[2])
             return (int(count[1]) if count else 1) * (MIM_AREA_F * w * l + MIM_EDGE_F * 2 * (w + l))
     raise MeasureError(f"no device {device} in {cell}")

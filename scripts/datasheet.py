@@ -379,6 +379,14 @@ def model_params(corner: str, root: Path) -> polefit.Params:
         raise DatasheetError(f"model curve at {corner}: {error}; run make model") from None
 
 
+def tx_figures(run: Path, corner: str) -> dict[str, float]:
+    """Figures of the run's tx records at one corner."""
+    try:
+        return tx_post.figures(run / "spec" / "tx" / corner)
+    except MeasureError as error:
+        raise DatasheetError(f"tx record at {corner}: {error}") from None
+
+
 def output_plot(run: Path, table: list[Entry], corners: list[str], path: Path,
                 root: Path) -> str:
     plt = pyplot()
@@ -391,10 +399,7 @@ def output_plot(run: Path, table: list[Entry], corners: list[str], path: Path,
         power = 10 * np.log10((BB_PEAK * response) ** 2 / 2 / LOAD_OHM / 1e-3)
         axes.plot(frequency, power, color=colour, label=f"{corner}, model")
         if corner in measured:
-            try:
-                values = tx_post.figures(run / "spec" / "tx" / corner)
-            except MeasureError as error:
-                raise DatasheetError(f"tx record at {corner}: {error}") from None
+            values = tx_figures(run, corner)
             axes.plot([8, -8, 48], [values["pout8_upper_dbm"], values["pout8_lower_dbm"],
                                     values["pout48_dbm"]], "o", color=colour,
                       label=f"{corner}, transistors")
@@ -427,12 +432,7 @@ def lineup_text(run: Path, table: list[Entry]) -> str:
               ("net loss per path, upper and lower (mS)",
                lambda v: f"{v['loss_upper_ms']:.3f}, {v['loss_lower_ms']:.3f}"),
               ("skirt from the input node (dB)", lambda v: v["core_skirt_db"])]
-    figures = {}
-    for corner in measured:
-        try:
-            figures[corner] = tx_post.figures(run / "spec" / "tx" / corner)
-        except MeasureError as error:
-            raise DatasheetError(f"tx record at {corner}: {error}") from None
+    figures = {corner: tx_figures(run, corner) for corner in measured}
     body = []
     for name, value in stages:
         cells = [value(figures[corner]) for corner in measured]

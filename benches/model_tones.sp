@@ -7,7 +7,7 @@ Spoquad 8 MHz single-sideband records on both sidebands for the model
 .include benches/modulator.inc
 
 * The same records as the tx bench's 8 MHz pair, saving the output alone.
-.option reltol=1e-3 trtol=20
+.option reltol=1e-3 trtol=20 klu
 
 * ------------------------------------------------------------------------------
 * Settings

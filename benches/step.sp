@@ -16,8 +16,9 @@ Spoquad baseband step, envelope for the pole fit
 
 * The leaf cells are included by name so that the deck also runs where the
 * configuration lists spq_fmod alone. A looser step control moved the 8 MHz
-* output by under 0.03 dB against reltol 1e-4.
-.option reltol=1e-3 trtol=20
+* output by under 0.03 dB against reltol 1e-4. KLU solves the same matrix in
+* less time.
+.option reltol=1e-3 trtol=20 klu
 
 * ------------------------------------------------------------------------------
 * Settings

@@ -7,8 +7,9 @@ Spoquad transmit records, 8 and 48 MHz single-sideband tones
 .include benches/modulator.inc
 
 * A looser step control moved the 8 MHz output by under 0.03 dB against
-* reltol 1e-4 and takes a third of the time.
-.option reltol=1e-3 trtol=20
+* reltol 1e-4 and takes a third of the time. KLU solves the same matrix in
+* less time.
+.option reltol=1e-3 trtol=20 klu
 
 * ------------------------------------------------------------------------------
 * Settings
@@ -49,8 +50,9 @@ XMmonn   mdn      mgn      0        0  sg13_lv_nmos  w=10u  l=0.13u  ng=1
 * ------------------------------------------------------------------------------
 * The run starts from the operating point, which is near the periodic steady
 * state, so 100 ns settles it. The 125 ns window holds one period of the 8 MHz
-* tone and six of the 48 MHz tone, and tones 8 MHz apart fall in whole cycles.
-* The lower sideband takes I = sin and Q = cos.
+* tone, and tones 8 MHz apart fall in whole cycles. The 48 MHz record ends
+* after three periods of its tone, 62.5 ns, where every product lies a whole
+* number of cycles from the tone. The lower sideband takes I = sin and Q = cos.
 .control
 set upper = ( v(rfout) v(xtx.xfmod.vip) v(vdd) v(vdd18) i(vvdd) i(vvdd18) v(xtx.vop) v(xtx.von) v(xtx.drp) v(xtx.drn) @n.xmmonp.nsg13_lv_nmos[vdss] @n.xmmonn.nsg13_lv_nmos[vdss] @n.xtx.xtia.xm1.nsg13_hv_nmos[vdss] @n.xtx.xtia.xm2.nsg13_hv_nmos[vdss] v(xtx.xfmod.tapp) v(xtx.xfmod.fip) v(xtx.xfmod.gp) )
 save $upper
@@ -61,7 +63,7 @@ wrdata tx8.txt $upper
 alterparam f_bb = 48e6
 reset
 save v(rfout) v(xtx.xfmod.fip)
-tran 10p 225n 0 10p
+tran 10p 162.5n 0 10p
 linearize v(rfout) v(xtx.xfmod.fip)
 wrdata tx48.txt v(rfout) v(xtx.xfmod.fip)
 

@@ -16,6 +16,7 @@ F_BB = 8e6
 F_FAR = 48e6
 CORE = Path(__file__).resolve().parent.parent / "cells" / "spq_fmod.spice"
 WINDOW = (100e-9, 225e-9)
+WINDOW_FAR = (100e-9, 100e-9 + 3 / F_FAR)
 UPPER = ["rfout", "vi", "vdd", "vdd18", "i_vdd", "i_vdd18", "vop", "von", "drp", "drn",
          "vdss1p", "vdss1n", "vdss3p", "vdss3n", "tap", "fin", "gate"]
 FAR = ["rfout", "fin"]
@@ -34,14 +35,14 @@ def figures(folder: Path, core: Path = CORE) -> dict[str, float]:
     lower = wrdata.read(folder / "tx8lower.txt", LOWER)
     c_b = lineup.mim_farads(core, "XCBP1")
 
-    def bin_of(record, name, f):
+    def bin_of(record, name, f, window=WINDOW):
         t, x = record[name]
-        return dft.tone(t, x, f, *WINDOW)
+        return dft.tone(t, x, f, *window)
 
     wanted = abs(bin_of(upper, "rfout", F_LO + F_BB))
     image = abs(bin_of(upper, "rfout", F_LO - F_BB))
     counter = abs(bin_of(upper, "rfout", F_LO - 3 * F_BB))
-    wanted48 = abs(bin_of(far, "rfout", F_LO + F_FAR))
+    wanted48 = abs(bin_of(far, "rfout", F_LO + F_FAR, WINDOW_FAR))
     wanted_lower = abs(bin_of(lower, "rfout", F_LO - F_BB))
     vi = bin_of(upper, "vi", F_LO + F_BB)
     vi_lower = abs(bin_of(lower, "vi", F_LO - F_BB))
@@ -49,7 +50,7 @@ def figures(folder: Path, core: Path = CORE) -> dict[str, float]:
     vo = bin_of(upper, "vop", F_LO + F_BB)
     tap = bin_of(upper, "tap", F_LO + F_BB)
     fin = abs(bin_of(upper, "fin", F_BB))
-    fin_far = abs(bin_of(far, "fin", F_FAR))
+    fin_far = abs(bin_of(far, "fin", F_FAR, WINDOW_FAR))
     fin_lower = abs(bin_of(lower, "fin", F_BB))
     loss_upper = lineup.path_loss(F_LO, c_b, fin, abs(vi))
     loss_lower = lineup.path_loss(F_LO, c_b, fin_lower, vi_lower)

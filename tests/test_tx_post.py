@@ -97,6 +97,43 @@ def test_headroom_takes_the_worse_side(tmp_path, vop_dip, von_dip):
     assert values["gm1_room_v"] == pytest.approx(0.13 - 0.2, abs=1e-3)
 
 
+def far_record(path, end, late_scale=1.0):
+    """A 48 MHz record ending at end, its tones scaled by late_scale after 162.5 ns."""
+    t = np.arange(0.0, end + STEP / 2, STEP)
+    scale = np.where(t > 162.5e-9 + STEP / 2, late_scale, 1.0)
+    rfout = scale * 0.025 * np.cos(2 * np.pi * (F_LO + 48e6) * t)
+    fin = 0.15 + scale * 0.06 * np.cos(2 * np.pi * 48e6 * t)
+    path.write_text("\n".join(f"{a:.6e} {b:.9e} {a:.6e} {c:.9e}"
+                              for a, b, c in zip(t, rfout, fin)) + "\n")
+
+
+def test_far_window_is_three_periods_after_settling():
+    assert tx_post.WINDOW_FAR[0] == pytest.approx(100e-9)
+    assert tx_post.WINDOW_FAR[1] == pytest.approx(162.5e-9)
+
+
+@pytest.mark.parametrize("late_scale", [0.5, 2.0])
+def test_far_record_is_read_to_162_ns(tmp_path, late_scale):
+    records(tmp_path)
+    far_record(tmp_path / "tx48.txt", 225e-9, late_scale)
+    values = tx_post.figures(tmp_path, CORE)
+    assert values["skirt_db"] == pytest.approx(20.0, abs=0.01)
+    assert values["core_skirt_db"] == pytest.approx(20.0 - 20 * math.log10(2), abs=0.01)
+
+
+def test_far_record_of_162_ns_is_enough(tmp_path):
+    records(tmp_path)
+    far_record(tmp_path / "tx48.txt", 162.5e-9)
+    assert tx_post.figures(tmp_path, CORE)["pout48_dbm"] == pytest.approx(dbm(0.025), abs=0.01)
+
+
+def test_far_record_ending_early_fails(tmp_path):
+    records(tmp_path)
+    far_record(tmp_path / "tx48.txt", 150e-9)
+    with pytest.raises(MeasureError):
+        tx_post.figures(tmp_path, CORE)
+
+
 @pytest.mark.parametrize("missing", ["tx48.txt", "tx8lower.txt"])
 def test_missing_record_fails(tmp_path, missing):
     records(tmp_path)

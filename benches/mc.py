@@ -66,9 +66,14 @@ def schematic_core(cells: str) -> str:
     return cells[:drawn.start()] + "\n".join([core, *wires, end]) + cells[drawn.end():]
 
 
-def simulate(folder: Path, header: str, cells: str) -> Path:
-    run_all([write(folder, "step", "mismatch step run", header, cells, body("step.sp", cells))])
-    return folder / "step.txt"
+def simulate(folder: Path, header: str, cells: str) -> tuple[Path, Path]:
+    """The nominal and the sample step records, both run at once."""
+    text = body("step.sp", cells)
+    nominal = write(folder / "nominal", "step", "nominal step run", nominal_header(header),
+                    cells, text)
+    sample = write(folder / "sample", "step", "mismatch step run", header, cells, text)
+    run_all([nominal, sample])
+    return nominal.with_suffix(".txt"), sample.with_suffix(".txt")
 
 
 def keeps(sample, nominal) -> bool:
@@ -82,10 +87,11 @@ def main() -> int:
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     try:
         cells = schematic_core(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
-        nominal = fit_record(simulate(folder / "nominal", nominal_header(header), cells))
+        nominal_record, sample_record = simulate(folder, header, cells)
+        nominal = fit_record(nominal_record)
         if not nominal.ok:
             raise BenchError(f"the nominal run admits no stable fit (rms error {nominal.rms_error:.3g})")
-        sample = fit_record(simulate(folder / "sample", header, cells))
+        sample = fit_record(sample_record)
     except (BenchError, MeasureError) as error:
         print(f"mc: {error}", file=sys.stderr)
         return 1

@@ -87,3 +87,31 @@ def test_core_without_wiring_fails():
 def test_netlist_without_core_fails():
     with pytest.raises(mc.BenchError):
         mc.schematic_core(NETLIST.replace("spq_fmod", "spq_other"))
+
+
+# ------------------------------------------------------------------------------
+# Nominal and sample runs
+# ------------------------------------------------------------------------------
+def test_nominal_and_sample_run_together(tmp_path, monkeypatch):
+    batches = []
+    monkeypatch.setattr(mc, "body", lambda deck, cells: f"* body of {deck}")
+    monkeypatch.setattr(mc, "run_all", lambda decks: batches.append(list(decks)))
+    nominal, sample = mc.simulate(tmp_path, HEADER, "* cells")
+
+    assert len(batches) == 1 and len(batches[0]) == 2
+    assert nominal == tmp_path / "nominal" / "step.txt"
+    assert sample == tmp_path / "sample" / "step.txt"
+    nominal_deck = (tmp_path / "nominal" / "step.sp").read_text()
+    sample_deck = (tmp_path / "sample" / "step.sp").read_text()
+    assert "mismatch" not in nominal_deck and "mos_ss\n" in nominal_deck
+    assert "mos_ss_mismatch" in sample_deck and "cap_wcs_mismatch" in sample_deck
+    assert "* body of step.sp" in nominal_deck and "* body of step.sp" in sample_deck
+
+
+def test_header_without_mismatch_runs_nothing(tmp_path, monkeypatch):
+    batches = []
+    monkeypatch.setattr(mc, "body", lambda deck, cells: "")
+    monkeypatch.setattr(mc, "run_all", lambda decks: batches.append(decks))
+    with pytest.raises(mc.BenchError):
+        mc.simulate(tmp_path, ".lib /models/cornerMOSlv.lib mos_ss\n", "* cells")
+    assert batches == []

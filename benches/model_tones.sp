@@ -5,6 +5,7 @@ Spoquad 8 MHz single-sideband records on both sidebands for the model
 .include cells/spoquad.spice
 .include benches/tune_table.inc
 .include benches/modulator.inc
+.include benches/lo_pulse.inc
 
 * The same records as the tx bench's 8 MHz pair, saving the output alone.
 .option reltol=1e-3 trtol=20 klu

@@ -13,6 +13,7 @@ Spoquad baseband step, envelope for the pole fit
 .include cells/spq_cmp.spice
 .include benches/tune_table.inc
 .include benches/modulator.inc
+.include benches/lo_smooth.inc
 
 * The leaf cells are included by name so that the deck also runs where the
 * configuration lists spq_fmod alone. A looser step control moved the 8 MHz

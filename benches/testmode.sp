@@ -5,6 +5,7 @@ Spoquad test mode, sequencer through d_cosim on the whole modulator
 .include cells/spoquad.spice
 .include benches/tune_table.inc
 .include benches/modulator.inc
+.include benches/lo_pulse.inc
 
 .option reltol=1e-3 trtol=20
 

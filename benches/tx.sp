@@ -5,6 +5,7 @@ Spoquad transmit records, 8 and 48 MHz single-sideband tones
 .include cells/spoquad.spice
 .include benches/tune_table.inc
 .include benches/modulator.inc
+.include benches/lo_pulse.inc
 
 * A looser step control moved the 8 MHz output by under 0.03 dB against
 * reltol 1e-4 and takes a third of the time. KLU solves the same matrix in

@@ -80,3 +80,26 @@ def test_body_drops_title_end_and_the_netlist_cells():
 def test_missing_deck_fails():
     with pytest.raises(decks.BenchError):
         decks.body("nodeck.sp")
+
+
+# ------------------------------------------------------------------------------
+# LO phase sources
+# ------------------------------------------------------------------------------
+LO_SOURCES = {"benches/lo_pulse.inc", "benches/lo_smooth.inc"}
+
+
+@pytest.mark.parametrize("deck", ["tx.sp", "step.sp", "model_tones.sp", "testmode.sp"])
+def test_each_modulator_deck_has_one_lo_after_the_modulator(deck):
+    lines = (decks.ROOT / "benches" / deck).read_text().splitlines()
+    includes = [line.split()[1] for line in lines if line.lower().startswith(".include")]
+    chosen = [name for name in includes if name in LO_SOURCES]
+    assert len(chosen) == 1
+    assert includes.index(chosen[0]) > includes.index("benches/modulator.inc")
+
+
+@pytest.mark.parametrize("name", sorted(LO_SOURCES))
+def test_lo_file_drives_four_phases(name):
+    lines = (decks.ROOT / name).read_text().splitlines()
+    sources = [line.split()[:3] for line in lines if line[:3] in ("Vlo", "Blo")]
+    assert [source[1:] for source in sources] == [[f"los{k}", "0"] for k in range(1, 5)]
+    assert sum(line.startswith("Rlo") for line in lines) == 4

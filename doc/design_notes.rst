@@ -752,6 +752,105 @@ and the tx bench at tt printed every figure as before to four digits. The
 mismatch run keeps the schematic core, where fingers are one device already,
 because copies made with m share one mismatch draw.
 
+2.6 Where a record's time goes
+------------------------------
+A step run makes 20000 time points in 150 ns, none of them rejected, with
+3.4 Newton iterations each, and 85 % of its time goes to loading the devices.
+The count is set by the LO sources and the 10 ps step alone. A pulse source
+sets a breakpoint at each corner of its edges, eight a period for the four
+phases, and ngspice cuts its step to a tenth after each one, where a uniform
+10 ps step would need 15000 points.
+
+2.7 KLU
+-------
+The step, tx and model tone decks now set ``klu``. A step run at tt took 141
+and 148 s in place of 159 s, and the mismatch nominal at ss_cold 134 in place
+of 150 s, each with every figure unchanged to four digits. It is set in
+these decks and not in the configuration's options, because KLU breaks
+``.noise``.
+
+2.8 LO phases of the step without breakpoints
+---------------------------------------------
+The step deck drives the LO phases from behavioural sources of the same
+trapezoid (benches/lo_smooth.inc), which set no breakpoints. A step run then
+makes 15014 time points and took 126 s at tt in place of 159 s, and the
+mismatch nominal at ss_cold 114 s in place of 150 s. The 30 ps edges are no
+longer resolved at their corners. The table lists how far the fitted
+figures moved from those of the clean-clone run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Q
+     - Gain (dB)
+     - Droop (dB)
+   * - step, tt
+     - +0.0006
+     - -0.025
+     - 0.000
+   * - step, ss_cold
+     - -0.006
+     - +0.034
+     - +0.018
+   * - step, ff_hot
+     - +0.0006
+     - -0.012
+     - +0.012
+   * - mismatch nominal, ss_cold
+     - -0.011
+     - +0.037
+     - +0.053
+   * - mismatch sample 1, ss_cold
+     - -0.008
+     - +0.029
+     - +0.024
+
+The fitted skirts moved by up to 0.27 dB (ss_cold), and b/a at ff_hot went
+from 1.19 to 1.32. The tx records keep the pulse sources. With the
+behavioural sources the upper 8 MHz output moved by -0.04 dB at tt, but at
+ss_cold the upper and lower outputs moved by +0.10 and -0.15 dB and the
+balance by 0.25 dB. The model's tone records and the test mode keep the
+pulse sources too. The model bench fits its step with the behavioural sources
+and compares the model with tone records from the pulse sources. At tt its
+err8 went from -1.048 to -1.088 dB and flat stayed at -2.63 dB, but the
+fitted parameters that trade against each other moved further: g from 2.41
+to 2.08, b from 1.34 to 0.96 ns, Re kappa from 0.175 to 0.017 and c3 from
+4.15 to 3.13.
+
+2.9 The 48 MHz record
+---------------------
+Products of the 48 MHz tone lie whole multiples of 48 MHz apart, so its
+record needs three periods of the tone and not one of 8 MHz. It now ends at
+162.5 ns, with its window from 100 to 162.5 ns. Read from the 225 ns records
+of the clean-clone run, the shorter window moved the 48 MHz output and the
+skirt by 0.001, 0.023 and 0.006 dB at tt, ss_cold and ff_hot, and the core
+skirt by at most 0.025 dB. Two periods moved them by up to 0.069 dB. With
+KLU as well, the tx bench at tt took 10.4 in place of 11.9 CPU-minutes and
+printed every figure as before to four digits, but for the core skirt
+(11.03 against 11.04 dB). The 8 MHz windows stay where they are: starting
+them 25 ns earlier moved the upper output at ss_cold by 0.09 dB and the
+image by 5 dB.
+
+2.10 Step record length (not adopted)
+-------------------------------------
+The fitted figures follow the length of the record after the step. Cut from
+the 150 ns records of the clean-clone run, 130 ns moved the fitted gain of
+the mismatch samples by up to 0.18 dB and their droop by up to 0.40 dB, and
+the step at tt by 0.04 and 0.17 dB. The records stay at 150 ns. A step at 10
+ns in place of 20 ns, with the same 130 ns after it, moved the fitted gain by
+-0.034 dB at tt and -0.025 dB at ss_cold (droop -0.040 and -0.028 dB, Q under
+0.001), in 6.7 % fewer time points. Together with the sources of section 2.8
+it moved the gain at tt by -0.057 dB, so the step stays at 20 ns.
+
+2.11 Nominal and sample at once
+-------------------------------
+The mismatch bench runs each sample's own nominal beside the sample, as two
+ngspice runs at once. With the sources of section 2.8, one sample at ss_cold
+ended 1.8 minutes after it began, where its two runs in turn take 3.8
+minutes. Its CPU time is unchanged. CI runs pytest (1.5 minutes) beside the
+sign-off runs for the same reason.
+
 3. Driver and tank
 ==================
 

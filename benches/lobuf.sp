@@ -43,10 +43,10 @@ Rlo4     los4     lo4      50
 * ------------------------------------------------------------------------------
 * Buffers and their load
 * ------------------------------------------------------------------------------
-Xbuf1    vlo1     0        lo1      l1       spq_lobuf
-Xbuf2    vlo2     0        lo2      l2       spq_lobuf
-Xbuf3    vlo3     0        lo3      l3       spq_lobuf
-Xbuf4    vlo4     0        lo4      l4       spq_lobuf
+Xbuf1    vlo1     0        lo1      l1       trim2    spq_lobuf
+Xbuf2    vlo2     0        lo2      l2       trim2    spq_lobuf
+Xbuf3    vlo3     0        lo3      l3       trim2    spq_lobuf
+Xbuf4    vlo4     0        lo4      l4       trim2    spq_lobuf
 
 * The switch gates see their sources and drains near the baseband common mode,
 * as in the modulator, so the real core sits behind them.

@@ -12,10 +12,10 @@ Xbias   vdd  vss  vbn  vbp                                   spq_bias
 * ------------------------------------------------------------------------------
 * LO buffers
 * ------------------------------------------------------------------------------
-Xlo1    vdd  vss  lo1  l1                                    spq_lobuf
-Xlo2    vdd  vss  lo2  l2                                    spq_lobuf
-Xlo3    vdd  vss  lo3  l3                                    spq_lobuf
-Xlo4    vdd  vss  lo4  l4                                    spq_lobuf
+Xlo1    vdd  vss  lo1  l1  trim2                             spq_lobuf
+Xlo2    vdd  vss  lo2  l2  trim2                             spq_lobuf
+Xlo3    vdd  vss  lo3  l3  trim2                             spq_lobuf
+Xlo4    vdd  vss  lo4  l4  trim2                             spq_lobuf
 
 * ------------------------------------------------------------------------------
 * Filter-modulator and driver

@@ -133,15 +133,16 @@ XRTN   tapn   vss    vss        rppd          w=0.5u  l=20u
 
 * tap trim, one switched unit per bit on the lower side
 * A rises from ss to ff, so the tap is lowered once per process corner from
-* the tune table to hold A A_Z within 3 %.
-XCTP0  tapp   ttp0              cap_cmim      w=18.2u l=18.2u           ; 0.5 pF, on at tt and ff
-XCTP1  tapp   ttp1              cap_cmim      w=18.2u l=18.2u           ; 0.5 pF, on at ff
-XCTN0  tapn   ttn0              cap_cmim      w=18.2u l=18.2u
-XCTN1  tapn   ttn1              cap_cmim      w=18.2u l=18.2u
-XSTP0  ttp0   trim0  vss   vss  sg13_lv_nmos  w=36u   l=0.13u  ng=6     ; 20 ohm, omega R C near 0.1
-XSTP1  ttp1   trim1  vss   vss  sg13_lv_nmos  w=36u   l=0.13u  ng=6
-XSTN0  ttn0   trim0  vss   vss  sg13_lv_nmos  w=36u   l=0.13u  ng=6
-XSTN1  ttn1   trim1  vss   vss  sg13_lv_nmos  w=36u   l=0.13u  ng=6
+* the tune table to hold A A_Z within 3 %. The tap's phase sets the passband
+* centre more than its ratio does, so tt takes the small unit alone.
+XCTP0  tapp   ttp0              cap_cmim      w=12.9u l=12.9u           ; 0.25 pF, on at tt and ff
+XCTP1  tapp   ttp1              cap_cmim      w=22.4u l=22.4u           ; 0.75 pF, on at ff
+XCTN0  tapn   ttn0              cap_cmim      w=12.9u l=12.9u
+XCTN1  tapn   ttn1              cap_cmim      w=22.4u l=22.4u
+XSTP0  ttp0   trim0  vss   vss  sg13_lv_nmos  w=18u   l=0.13u  ng=3     ; 40 ohm, omega R C near 0.1
+XSTP1  ttp1   trim1  vss   vss  sg13_lv_nmos  w=54u   l=0.13u  ng=9     ; 13 ohm, omega R C near 0.1
+XSTN0  ttn0   trim0  vss   vss  sg13_lv_nmos  w=18u   l=0.13u  ng=3
+XSTN1  ttn1   trim1  vss   vss  sg13_lv_nmos  w=54u   l=0.13u  ng=9
 
 * ------------------------------------------------------------------------------
 * Neutralisation
@@ -152,6 +153,14 @@ XSTN1  ttn1   trim1  vss   vss  sg13_lv_nmos  w=36u   l=0.13u  ng=6
 * loss per path positive at every corner.
 XC1P   von    vip               cap_cmim      w=15.6u l=15.6u  m=4      ; 1.46 pF, four of the divider's unit
 XC1N   vop    vin               cap_cmim      w=15.6u l=15.6u  m=4
+
+* C_1 trim, half a unit more at ss, switched in by the slow-corner bit
+* At ss the LO pulses are widened and the drain lag is largest, so half a
+* unit more C_1 recovers the weaker sideband there.
+XC1TP  von    c1tp              cap_cmim      w=11.03u l=11.03u         ; 0.18 pF, half the divider's unit
+XC1TN  vop    c1tn              cap_cmim      w=11.03u l=11.03u
+XS1TP  vip    trim2  c1tp  vss  sg13_lv_nmos  w=10u   l=0.13u  ng=2     ; 70 ohm, omega R C near 0.1, RF node on the inner strip
+XS1TN  vin    trim2  c1tn  vss  sg13_lv_nmos  w=10u   l=0.13u  ng=2
 
 * ------------------------------------------------------------------------------
 * -Gm1 pair

@@ -1,7 +1,7 @@
 * ==============================================================================
 * spq_lobuf.spice  Four-stage inverter buffer for one LO phase
 * ==============================================================================
-.subckt spq_lobuf vdd vss in out
+.subckt spq_lobuf vdd vss in out slow
 
 * ------------------------------------------------------------------------------
 * Inverter chain
@@ -15,8 +15,14 @@ XM3  stage2  stage1  vss  vss  sg13_lv_nmos  w=7.5u  l=0.13u  ng=2    ; taper of
 XM4  stage2  stage1  vdd  vdd  sg13_lv_pmos  w=16u   l=0.13u  ng=4    ; rise and fall delays match at tt
 
 * third stage
+* At ss the switch thresholds rise and vdd falls to 1.08 V, so adjacent phases
+* part at the switch threshold and the RF node carries its residual charge
+* into the next path, which moves the passband below the carrier. There the
+* slow-corner bit opens XS6, and the weaker pull-up delays each falling edge.
 XM5  stage3  stage2  vss  vss  sg13_lv_nmos  w=17u   l=0.13u  ng=4    ; taper of about 2.5 into the output stage
-XM6  stage3  stage2  vdd  vdd  sg13_lv_pmos  w=37u   l=0.13u  ng=8    ; a little strong, trims the pulse by 2 ps
+XM6  stage3  stage2  vdd  vdd  sg13_lv_pmos  w=17u   l=0.13u  ng=4    ; alone at ss, where it widens the pulse by about 50 ps
+XM6S stage3  stage2  p6   vdd  sg13_lv_pmos  w=27u   l=0.13u  ng=6    ; with XM6 the pulse width of tt and ff is kept
+XS6  p6     slow    vdd  vdd  sg13_lv_pmos  w=56u   l=0.13u  ng=8    ; opened by the slow-corner bit
 
 * output stage
 * The switch gates load the output far more above their threshold than

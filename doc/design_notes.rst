@@ -1102,8 +1102,38 @@ In the sign-off run of the redesigned core the model's upper 8 MHz tone lies
 0.66 dB below at ss_cold and ff_hot. The step fit at tt puts T at its
 200 ns bound with b/a of 0.106, so the fitted positive path is nearly absent
 and the fitted response droops by 2.63 dB from 5 to 10 MHz. The input pole,
-now near 8 ns, trades against a and b/a in the fit (note 1.23). No change to
-the fit has been tried yet, and model_8m at tt is listed in signoff/pending.
+now near 8 ns, trades against a and b/a in the fit (note 1.23).
+
+Three changes to the fit were run on the extracted core of that commit
+(step records at the three corners, then the model bench at each), and none
+was adopted:
+
+- The input pole measured on its own. The step deck also recorded the input
+  nodes fip and fin, a single pole was fitted to their differential step
+  after a running mean over one LO period, and the rfout fit held it. tau_in
+  came out at 11.6, 10.0 and 10.3 ns, b/a at 0, 0 and 0.34, and err8 at
+  -1.02, -0.10 and -0.66 dB at tt, ss_cold and ff_hot. The input node is not
+  a single pole: fip settles with about 6 ns over its first 12 ns to about
+  0.75 of the step and then follows the loop, since the switched capacitors
+  tie it to the RF node.
+- T bounded to 12 to 24 ns around its capacitor ratio (17.8 ns). b/a stayed
+  near zero at tt and ss_cold at the same error. With T held at 17.8 ns,
+  forcing b/a to 0.3 doubled the fit error (0.78 to 1.98 % at tt, 1.74 to
+  3.17 % at ss_cold).
+- A 50 mV step in place of 200 mV, in a scratch deck. Its envelope settles
+  1.0, 2.6 and 1.4 dB higher than the 200 mV step's at tt, ss_cold and
+  ff_hot, so the 200 mV step is compressed, and the model, which puts its
+  own cubic on the fitted gain, counts that compression twice. At tt the
+  200 mV record's own spectrum gives 1.26 at +8 MHz against the transistors'
+  tone of 1.44 (-1.1 dB), whatever the fit does, and the 50 mV record gives
+  1.46. Checked against the sign-off tone records (never fitted to them), the
+  50 mV fit gave err8 of +0.44, +1.28 and +0.28 dB with the input pole held,
+  and +0.39, +0.99 and +0.41 dB with it free, so ss_cold then missed.
+
+The tone records are not fitted, because model_8m compares the model with
+them. What is left is a small-signal step for the fit together with a model
+in which C_in loads the source impedance; neither has been built, and
+model_8m at tt stays in signoff/pending.
 
 7. Test mode, logic and noise
 =============================

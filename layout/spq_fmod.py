@@ -25,10 +25,14 @@ DEVICES = {
     "sr":   ("nmos",    10.0,   0.13,   2,   1),    # XSRP* XSRN*
     "cz":   ("cmim",    73.0,   73.0,   1,   2),    # XCZP* XCZN*
     "cd1":  ("cmim",    15.6,   15.6,   1,   28),   # XCDP1 XCDN1
-    "ct":   ("cmim",    18.2,   18.2,   1,   1),    # XCTP0 XCTP1 XCTN0 XCTN1
-    "st":   ("nmos",    36.0,   0.13,   6,   1),    # XSTP0 XSTP1 XSTN0 XSTN1
+    "ct0":  ("cmim",    12.9,   12.9,   1,   1),    # XCTP0 XCTN0
+    "ct1":  ("cmim",    22.4,   22.4,   1,   1),    # XCTP1 XCTN1
+    "st0":  ("nmos",    18.0,   0.13,   3,   1),    # XSTP0 XSTN0
+    "st1":  ("nmos",    54.0,   0.13,   9,   1),    # XSTP1 XSTN1
     "rt":   ("rppd",    0.5,    20.0,   1,   1),    # XRTP XRTN
     "c1":   ("cmim",    15.6,   15.6,   1,   4),    # XC1P XC1N
+    "c1t":  ("cmim",    11.03,  11.03,  1,   1),    # XC1TP XC1TN
+    "s1t":  ("nmos",    10.0,   0.13,   2,   1),    # XS1TP XS1TN
     "cc":   ("cmim",    63.6,   63.6,   1,   1),    # XCCP XCCN
     "rg":   ("rppd",    0.5,    20.0,   1,   1),    # XRGP XRGN
     "m1":   ("nmos",    400.0,  0.13,   40,  1),    # XM1P XM1N
@@ -211,7 +215,7 @@ cell = Frame(path)
 
 # switch strip
 widths = {role: 0.68 + DEVICES[role][2] + (DEVICES[role][3] - 1) * (DEVICES[role][2] + 0.38)
-          for role in ("slb", "s1", "sb", "sz", "sr", "st")}
+          for role in ("slb", "s1", "sb", "sz", "sr", "st0", "st1")}
 DROP_X = 3.0 + widths["slb"] + widths["s1"] + widths["sb"] + 2 * 1.2 + 3.3
 sw_b = Mos(cell, "sb", DROP_X - 3.3 - widths["sb"], 0)
 sw_1 = Mos(cell, "s1", sw_b.x - 1.2 - widths["s1"], 0)
@@ -322,18 +326,19 @@ cell.box("Metal5", X_RC - 0.6, c_b["m5"].top - 0.1, X_RC + S_B + 0.6, Y_VSS + 0.
 
 # tier 2 holds the row's A_Z divider, a trim unit beside each end
 Y_T2 = T1_TOP + 4.0
-S_T = DEVICES["ct"][1]
+# trim bit b is unit ct<b> beside the divider's left (b = 0) or right end
+S_TRIM = [DEVICES["ct0"][1], DEVICES["ct1"][1]]
 units = DEVICES["cd1"][4]
-ROWS = math.ceil(units / int((4 * PITCH - 4.0 - 2 * (S_T + UNIT_GAP) + UNIT_GAP) / (S_D + UNIT_GAP)))
+ROWS = math.ceil(units / int((4 * PITCH - 4.0 - sum(S_TRIM) - UNIT_GAP) / (S_D + UNIT_GAP)))
 COLUMNS = math.ceil(units / ROWS)
 Y_CD_TOP = Y_T2 + ROWS * S_D + (ROWS - 1) * UNIT_GAP
 
 # The C_F bridges run under the trim units, so these sit one TopMetal1
 # space above the bridges' top edge.
 inset = {role: extent(pcell("cmim", w=um(DEVICES[role][1]), l=um(DEVICES[role][2])), "TopMetal1").bottom
-         for role in ("cd1", "ct")}
-Y_TRIM = Y_T2 + inset["cd1"] + 0.5 + 1.74 - inset["ct"]
-Y_T2_TOP = max(Y_CD_TOP, Y_TRIM + S_T)
+         for role in ("cd1", "ct0", "ct1")}
+Y_T2_TOP = max([Y_CD_TOP] + [Y_T2 + inset["cd1"] + 0.5 + 1.74 - inset[f"ct{bit}"] + S_TRIM[bit]
+                             for bit in range(2)])
 
 # tier 3: C_Z, bottom plate down to SW_R on a Metal3 line in the C_F gap
 Y_T3 = Y_T2_TOP + 9.0
@@ -438,25 +443,26 @@ def row(side):
 
     # trim units beside the divider, each switched to vss beyond its row end
     gates = []
-    for edge, outward in ((-3.0, -1), (ROW_W + 3.0, 1)):
+    for bit, (edge, outward) in enumerate(((-3.0, -1), (ROW_W + 3.0, 1))):
+        S_T, st = S_TRIM[bit], f"st{bit}"
         x = x_array - UNIT_GAP - S_T if outward < 0 else x_array + COLUMNS * (S_D + UNIT_GAP)
-        unit = mim(r, "ct", x, Y_T2_TOP - S_T)
+        unit = mim(r, f"ct{bit}", x, Y_T2_TOP - S_T)
         r.box("TopMetal1", unit["tm1"].left + 0.5, unit["tm1"].top - 0.5, unit["tm1"].right - 0.5, Y_T2_TOP + 2.0)
 
         # switch, drains at the unit's mid-height, sources on the spine
         y = Y_T2_TOP - S_T / 2
-        wf = DEVICES["st"][1] / DEVICES["st"][3]
-        x_switch = edge + outward * 2.1 - (widths["st"] if outward < 0 else 0.0)
-        switch = Mos(r, "st", x_switch, y - 0.85 * wf)
+        wf = DEVICES[st][1] / DEVICES[st][3]
+        x_switch = edge + outward * 2.1 - (widths[st] if outward < 0 else 0.0)
+        switch = Mos(r, st, x_switch, y - 0.85 * wf)
         switch.strap(odd(switch), y)
         switch.strap(even(switch), y - 0.7 * wf)
-        x_tap = x_switch - 1.1 if outward < 0 else x_switch + widths["st"] + 0.5
+        x_tap = x_switch - 1.1 if outward < 0 else x_switch + widths[st] + 0.5
         tap(r, "ptap1", x_tap, switch.y, 0.6, wf)
         r.via(x_tap + 0.3, y - 0.7 * wf, "Metal1", "Metal2")
         r.wire("Metal2", x_tap + 0.3, y - 0.7 * wf, edge, y - 0.7 * wf, 0.5)
         r.via(edge, y - 0.7 * wf, "Metal2", "Metal4", 2, 2)
         x_drain = edge + outward * 1.5
-        r.wire("Metal2", x_drain, y, x_switch + widths["st"] / 2, y, 0.5)
+        r.wire("Metal2", x_drain, y, x_switch + widths[st] / 2, y, 0.5)
         r.via(x_drain, y, "Metal2", "Metal5")
         plate = unit["m5"].left + 0.5 if outward < 0 else unit["m5"].right - 0.5
         r.box("Metal5", x_drain + outward * 1.0, y - 1.0, plate, y + 1.0)
@@ -643,6 +649,49 @@ for x, plates, sign in ((x_left, c1["n"], -1), (x_right, c1["p"], 1)):
     band.wire("Metal3", x, y, x, sign * Y_BUS, 0.4)
     band.via(x, sign * Y_BUS, "Metal2", "Metal3")
 
+# C_1 trim, one switched unit left of each array
+# The top plate bridges to the array's along the unit's outer edge, which
+# keeps the drain's TopMetal1 off the RF node's Metal5 tab.
+_, S_C1T, _, _, _ = DEVICES["c1t"]
+_, W_S1T, L_S1T, NG_S1T, _ = DEVICES["s1t"]
+WF_S1T = W_S1T / NG_S1T
+Y_C1 = 3.0 + S_C1 / 2
+X_RF = x_left - 1.4
+X_S1T = X_RF - 1.2 - (0.68 + L_S1T + (NG_S1T - 1) * (L_S1T + 0.38))
+X_S1T_TAP = X_S1T - 1.1
+X_C1T = X_S1T_TAP - 1.0
+margin = extent(pcell("cmim", w=um(S_C1T), l=um(S_C1T)), "Metal5").right
+c1t_gates = []
+for sign, name in ((1, "n"), (-1, "p")):
+    array = c1[name][(0, 0)]
+    unit = mim(band, "c1t", X_C1T - 1.0 - margin, sign * Y_C1 - S_C1T / 2)
+    edge = unit["tm1"].top if sign > 0 else unit["tm1"].bottom
+    band.box("TopMetal1", unit["tm1"].right - 0.5, edge, array["tm1"].left + 0.5, edge - sign * 2.0)
+
+    # switch: RF node on the inner strips, the unit on the outer ones
+    y_rf, y_unit, y_tap = (sign * (Y_C1 + f * WF_S1T) for f in (0.0, 0.35, -0.3))
+    switch = Mos(band, "s1t", X_S1T, sign * Y_C1 - WF_S1T / 2)
+    switch.strap(odd(switch), y_rf)
+    switch.strap(even(switch), y_unit)
+    band.wire("Metal2", switch.strip(1), y_rf, X_RF, y_rf, 0.5)
+    band.via(X_RF, y_rf, "Metal2", "Metal5")
+    band.box("Metal5", X_RF - 0.5, y_rf - 0.6, array["m5"].left + 0.5, y_rf + 0.6)
+    band.wire("Metal2", X_C1T, y_unit, switch.strip(0), y_unit, 0.5)
+    band.via(X_C1T, y_unit, "Metal2", "Metal5")
+    band.box("Metal5", unit["m5"].right - 0.5, y_unit - 0.6, X_C1T + 0.5, y_unit + 0.6)
+
+    # tie beside the switch, on Metal4 out to the band's vss line
+    tap(band, "ptap1", X_S1T_TAP, switch.y, 0.6, WF_S1T)
+    band.via(X_S1T_TAP + 0.3, y_tap, "Metal1", "Metal4")
+    band.wire("Metal4", X_S1T_TAP + 0.3, y_tap, X_S1T_TAP + 0.3, sign * (BAND - 3.0), 0.6)
+
+    # gate towards the middle, where both switches share one trim2 line
+    gx, gy = switch.gate(-sign)
+    band.via(gx, gy, "Metal1", "Metal3")
+    c1t_gates.append((gx, gy))
+(gx, gy_n), (_, gy_p) = c1t_gates
+band.wire("Metal3", gx, gy_p, gx, gy_n, 0.4)
+
 # drain straps
 
 
@@ -792,6 +841,13 @@ gx, gy = s_bt.gate(1)
 band.via(gx, gy, "Metal1", "Metal3")
 band.wire("Metal3", gx, gy, gx, gy + 6.0, 0.4)
 band.label("Metal3", "trim2", gx, gy + 5.0)
+
+# trim2 on to the C_1 trim switches
+Y_TRIM2 = gy + 5.7
+band.via(gx, Y_TRIM2, "Metal2", "Metal3")
+band.wire("Metal2", gx, Y_TRIM2, c1t_gates[0][0], Y_TRIM2, 0.4)
+band.via(c1t_gates[0][0], Y_TRIM2, "Metal2", "Metal3")
+
 gx, gy = m_ss.gate_x(), Y_N + m_ss.wf + 0.30
 band.via(m_ss.gate_x(), gy, "Metal1", "Metal2")
 Y_VBN = Y_N + m_r3.wf + 1.3

@@ -26,7 +26,8 @@ RUNS = ROOT / "build" / "tune_table"
 CORNERS = ("tt", "ss_cold", "ff_hot")  # in pcorner order
 
 # Core trims of each corner: the A_Z tap code (bit 0 and bit 1 each add a
-# lower unit to the tap) and the bias bit that adds mirror units at ss. They
+# lower unit to the tap, 0.25 and 0.75 pF) and the slow-corner bit, which adds
+# mirror units to the core bias and widens the LO pulses at ss. They
 # come from step and tx runs of the core at each corner (design notes, section
 # 1.21), not from the tune bench.
 TRIMS = {"tt": (1, 0), "ss_cold": (0, 1), "ff_hot": (3, 0)}
@@ -131,14 +132,14 @@ def render(rows):
     for bit in range(1, 5):
         lines.append(f".param tb{bit} = {{floor(tune_code/{2**bit}) - 2*floor(tune_code/{2**(bit + 1)})}}")
 
-    taps, biases = zip(*(TRIMS[row[0]] for row in rows))
+    taps, slow = zip(*(TRIMS[row[0]] for row in rows))
     lines += [
         "",
-        "* core trims: A_Z tap code (tz0, tz1) and bias bit (tz2)",
+        "* core trims: A_Z tap code (tz0, tz1) and slow-corner bit (tz2)",
         f".param tap_code = {{pcorner == 0 ? {taps[0]} : pcorner == 1 ? {taps[1]} : {taps[2]}}}",
         ".param tz0 = {tap_code - 2*floor(tap_code/2)}",
         ".param tz1 = {floor(tap_code/2) - 2*floor(tap_code/4)}",
-        f".param tz2 = {{pcorner == 0 ? {biases[0]} : pcorner == 1 ? {biases[1]} : {biases[2]}}}",
+        f".param tz2 = {{pcorner == 0 ? {slow[0]} : pcorner == 1 ? {slow[1]} : {slow[2]}}}",
     ]
     return "\n".join(lines) + "\n"
 

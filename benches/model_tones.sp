@@ -1,6 +1,6 @@
-Spoquad 8 MHz single-sideband records on both sidebands for the model
+Spoquad 8 MHz single-sideband record for the model
 * ==============================================================================
-* model_tones.sp  8 MHz tone on each sideband, output only
+* model_tones.sp  8 MHz tone on one sideband, output only
 * ==============================================================================
 .include cells/spoquad.spice
 .include benches/tune_table.inc
@@ -8,6 +8,9 @@ Spoquad 8 MHz single-sideband records on both sidebands for the model
 .include benches/lo_pulse.inc
 
 * The same records as the tx bench's 8 MHz pair, saving the output alone.
+* benches/model.py sets i_ph and q_ph ahead of this deck, I = cos and Q = sin
+* for the upper sideband, I = sin and Q = cos for the lower, and runs the two
+* sidebands side by side.
 .option reltol=1e-3 trtol=20 klu
 
 * ------------------------------------------------------------------------------
@@ -16,11 +19,9 @@ Spoquad 8 MHz single-sideband records on both sidebands for the model
 .param f_bb   = 8e6
 .param bb_cm  = 0.15
 .param bb_pk  = 0.1
-.param i_ph   = 90
-.param q_ph   = 0
 
 * ------------------------------------------------------------------------------
-* Baseband, I = cos and Q = sin for the upper sideband
+* Baseband
 * ------------------------------------------------------------------------------
 Vbip     bbs_ip   0        sin({bb_cm} {bb_pk} {f_bb} 0 0 {i_ph})
 Vbin     bbs_in   0        sin({bb_cm} {bb_pk} {f_bb} 0 0 {i_ph+180})
@@ -38,15 +39,7 @@ Rbqn     bbs_qn   bbqn     50
 save v(rfout)
 tran 10p 225n 0 10p
 linearize v(rfout)
-wrdata tone_upper.txt v(rfout)
-
-alterparam i_ph = 0
-alterparam q_ph = 90
-reset
-save v(rfout)
-tran 10p 225n 0 10p
-linearize v(rfout)
-wrdata tone_lower.txt v(rfout)
+wrdata tone.txt v(rfout)
 .endc
 
 .end

@@ -332,15 +332,17 @@ the pole pair moves up to 19 and 41 MHz at ff_hot. The core already draws
 59.6 mW of the 60 mW allowed, so the gain cannot be bought back with
 current, and the gate resistors stay at 10 kohm.
 
-1.18 More C_1 at ss_cold (not adopted)
---------------------------------------
+1.18 More C_1 at ss_cold (not adopted then)
+-------------------------------------------
 A C_1 trim keyed by the process corner, as the tank code is, was tried on the
 schematic with the extracted wiring of the drawn core. At ss_cold, a quarter
 of a unit more (91 fF per side) took the fitted balance from -10.8 to
 -12.1 dB with Q 1.09, and half a unit more gave a step that admits no stable
 fit (9.4 % error). Extra C_1 adds to the negative conductance of note 1.16
 as well as to the neutralisation. A quarter of a unit less gave -9.0 dB
-and Q 0.81 at ss_cold but cost 1.2 dB of gain at tt. No trim was built.
+and Q 0.81 at ss_cold but cost 1.2 dB of gain at tt. No trim was built
+then. On the redesigned core, with the wider LO pulses at ss, half a unit
+switched in at ss was drawn (note 1.29).
 
 1.19 Mismatch run with the drawn core's wiring
 ----------------------------------------------
@@ -688,6 +690,12 @@ regenerated), so every sample stays within 1.5 dB of the nominal, but their
 droop runs from 3.93 to 4.48 dB and 18 of them exceed the 4 dB limit. The
 droop follows the passband's offset below the carrier at ss_cold.
 
+The LO pulses widened at ss and half a unit more C_1 there (notes 1.27 to
+1.29) later took the weaker sideband to -2.32 dBm and the balance to
+-1.31 dB on the extracted core, and the mismatch run then kept all 20
+samples (nominal droop 3.16 dB, samples 2.94 to 3.49 dB, fitted gain 4.87 to
+5.82 dB against 5.45 dB). The weaker sideband still misses -2 dBm there.
+
 1.26 MIM per chip
 -----------------
 The kit's DRC deck recommends at most 174800 um2 of MIM per chip (MIM.gR),
@@ -697,6 +705,134 @@ input capacitor per pin held 213000 um2 and failed. The input capacitors are
 now inverted lv PMOS gates (12.2 fF/um2, measured in an ngspice AC run of a
 10 by 10 um device at 0.15 V on the gate and 1.2 V on the well), which leaves
 the MIM to the filter: 160200 um2 in the drawn core.
+
+1.27 The LO overlap at ss_cold
+------------------------------
+The tx runs below were made at ss_cold on the extracted core of 6db737b,
+with one change each, to find what sets the passband centre there (the
+weaker sideband was -4.52 dBm, the balance -4.85 dB).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change at ss_cold
+     - Upper, lower (dBm)
+     - Loss per path (mS)
+   * - none
+     - -4.52, +0.33
+     - 1.52, 0.16
+   * - tap code 1 (one more 0.5 pF unit on the tap's lower side)
+     - -5.94, +1.55
+     - 2.07, -0.13
+   * - 2.5 pF more from the drain to the tap (tap 0.953)
+     - -4.55, +0.39
+     - 1.53, 0.15
+   * - 5 pF more from the drain to the tap (tap 0.960)
+     - -4.57, +0.43
+     - 1.54, 0.14
+   * - half a unit more C_1
+     - -4.11, +1.63
+     - 1.19, -0.27
+   * - every LO phase 10 ps longer at the source
+     - -3.47, -0.65
+     - 1.00, 0.40
+   * - 20 ps longer
+     - -2.85, -1.02
+     - 0.73, 0.48
+   * - 30 ps longer
+     - -2.25, -1.42
+     - 0.53, 0.56
+   * - 40 ps longer
+     - -2.34, -2.31
+     - 0.61, 0.83
+
+The tap's ratio moves the centre little, but a switched unit on its lower
+side moves it by 2.6 dB (note 1.28). The LO pulse width moves it most: at
+ss the switch thresholds are higher and vdd is 1.08 V. In the lobuf bench
+at 0.65 V, about one threshold above the 0.15 V baseband level, adjacent
+phases part by 28.1 ps at ss_cold and 9.1 ps at tt, although they overlap
+at 0.35 V (lo_gap). While they part, the residual charge of the RF node
+passes into the next path, which turns the passband towards the lower
+sideband. The same 20 ps at tt cost 0.6 and
+1.7 dB on the upper and lower sideband (-1.44 and -1.29 dBm), so the width
+is changed at ss only.
+
+The LO buffer now has a slow-corner input, the tune table's trim2, which is
+1 at ss only. It opens a series PMOS in the pull-up of stage 3, and the
+weaker pull-up delays the falling edge. Weakening the input stage instead
+(7 to 3.5 um) widened the pulse by 63 ps, too steep to set. In the lobuf
+bench on the extracted core the buffer gives 185.7, 229.7 and 183.7 ps at
+0.35 V at tt, ss_cold and ff_hot, against 185.8, 179.8 and 183.9 ps before,
+and at 0.65 V adjacent phases now overlap by 14.4 ps at ss_cold (tt still
+parts by 9.6 ps).
+A stage 3 of 13 um alone (about 80 ps wider) let the output collapse to
+-4.95 and -5.12 dBm at ss_cold.
+
+1.28 The tap's phase and the tap trim
+-------------------------------------
+The tap trim unit is switched to vss through its switch, so it loads the tap
+with a lossy capacitance, and it moved the centre of the passband by 2.6 dB
+at ss_cold (note 1.27) where a larger divider that raised the tap by as much
+moved it by 0.1 dB. At tt the 0.5 pF unit (tap code 1) left the balance at
+-1.19 dB, and code 0 gave -0.10 dB with +0.18 and +0.28 dBm but a loss of
+0.033 mS on the upper sideband, below the 0.05 mS of path_loss. A 0.25 pF
+unit, added to the extracted netlist with a switch of half the width, gave
+-0.35 and +0.34 dBm, balance -0.69 dB and 0.12 and 0.17 mS. The trim units
+are now 0.25 pF (bit 0, on at tt and ff) and 0.75 pF (bit 1, on at ff), with
+switches of 18 and 54 um, so ff keeps its 1 pF and tt takes the small unit.
+
+1.29 C_1 trim and the -Gm1 headroom at ss_cold
+----------------------------------------------
+With the wider LO the weaker sideband at ss_cold was still short of -2 dBm.
+More C_1 at ss raises both sidebands, and more -Gm1 current raises them
+further, but both take the -Gm1 device towards triode at the signal trough,
+whose margin at ss_cold is only a few millivolts (gm1_headroom). Runs at
+ss_cold on the extracted core of 6db737b with the slow-corner LO buffer
+(stage 3 of 17 um at ss) and the change added to the netlist:
+
+.. list-table::
+   :header-rows: 1
+
+   * - C_1 at ss, bias trim
+     - Upper, lower (dBm)
+     - gm1_room_v (V)
+   * - none, 3 units
+     - -2.61, -1.73
+     - 0.011
+   * - half a unit, no switch, 3 units
+     - -1.73, -1.47
+     - -0.003
+   * - half a unit, no switch, 2 units
+     - -2.17, -1.49
+     - 0.013
+   * - half a unit, no switch, no bias trim
+     - -3.55, -1.60
+     - 0.058
+   * - a quarter unit, no switch, 3 units
+     - -2.16, -1.59
+     - 0.004
+   * - three quarters, no switch, 2 units
+     - -1.80, -1.36
+     - 0.007
+   * - half a unit behind a 10 um switch, 3 units
+     - -2.18, -1.20
+     - 0.004
+   * - half a unit behind a 20 um switch, 3 units
+     - -2.36, -1.13
+     - 0.007
+   * - three quarters behind a 20 um switch, 3 units
+     - -2.15, -0.80
+     - 0.003
+   * - three quarters behind a 20 um switch, 2 units
+     - -2.63, -0.78
+     - 0.020
+
+The switch costs 0.4 to 0.8 dB against an ideal trim, through its junction
+capacitance on the RF node and on the trim's own plate, and a wider switch
+costs more. Half a unit behind a 10 um switch, switched by trim2 with the
+three bias trim units, was drawn (XC1TP, XC1TN, XS1TP, XS1TN). Every
+setting that reached -2 dBm left gm1_headroom below zero, so pout_8m at
+ss_cold stays open.
 
 2. Benches and measurement
 ==========================
@@ -851,6 +987,15 @@ ended 1.8 minutes after it began, where its two runs in turn take 3.8
 minutes. Its CPU time is unchanged. CI runs pytest (1.5 minutes) beside the
 sign-off runs for the same reason.
 
+2.12 Model tone records side by side
+------------------------------------
+The model bench ran its two 8 MHz records in turn in one ngspice run, beside
+the step, and that run set the bench's wall time (about 9.5 minutes a
+corner), and that of the planted Q-pair swap, which reruns it at every
+corner. Each sideband is now a run of its own, so the three runs go side by
+side. At tt on the extracted core the bench then took about 5 minutes and
+gave every figure as before (err8 -1.128 dB, flat -2.659 dB).
+
 3. Driver and tank
 ==================
 
@@ -948,7 +1093,8 @@ gave gaps of 13.9, 35.9 and 9.3 ps at tt, ss_cold and ff_hot, and a stage 3
 pull-down of 10 um alone 8.4, 24.8 and 6.5 ps. Pull-up and pull-down of 6 um
 collapsed the pulse at ss_cold. With every switch open the redesigned core
 still shows -6.4 to -6.7 mS at its RF node (c1loop bench, drain lag 16.7 to
-19.2 degrees), so neither was built.
+19.2 degrees), so neither was built. At ss_cold the opposite, a wider pulse,
+was later adopted (note 1.27).
 
 5. Layout of the core
 =====================
@@ -1048,8 +1194,8 @@ a corner. The model's CIM3 therefore equals the transistors' counter-IM3 at
 that level by construction (-32.4, -38.3 and -33.5 dBc at tt, ss_cold and
 ff_hot), and only its change with level is the model's own.
 
-6.3 Flatness at ss_cold (open)
-------------------------------
+6.3 Flatness at ss_cold
+-----------------------
 flat_5_10 is -1.83, -3.49 and -0.72 dB at tt, ss_cold and ff_hot. At ss_cold
 the fitted loss term is -0.13 + 1.21j, whose imaginary part moves the
 passband about 8 MHz below the carrier, as the transistors' balance of
@@ -1087,6 +1233,10 @@ fitted b there is zero from 60 starts. Removing the drain lag or the
 regeneration costs 5 dB or more of gain (notes 1.17 to 1.19), against the
 0.28 dB of margin of main_tt, so the row stays open until the core is
 redesigned.
+
+On the redesigned core with the slow-corner bit (notes 1.27 to 1.29) the
+model bench gives flat_5_10 of -2.66, -2.82 and -1.51 dB at tt, ss_cold and
+ff_hot, so the row is met.
 
 6.4 Icarus
 ----------

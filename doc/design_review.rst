@@ -199,7 +199,9 @@ those runs, and the table gives what was done for each.
      - medium
      - Not adopted. A skewed buffer opened the gap, but with every switch
        open the C_1 loop regenerates (notes 1.15 and 1.16) and the core rang
-       at ss_cold, so the overlapping buffer stays.
+       at ss_cold, so the overlapping buffer stays. At ss_cold the pulses
+       are now widened by the slow-corner bit, since there the phases parted
+       at the switch threshold (note 1.27).
      - lobuf bench (lo_gap_ps at 0.35 V), project row lo_gap at every
        corner, unmet
    * - R17
@@ -274,36 +276,40 @@ sections 1.20 to 1.26.
    * - R23
      - A loss window of 0.05 to 0.25 mS cannot hold over A with one C_1.
      - high
-     - Not met at ss_cold, where the loss is about 1 mS. A bias trim at ss
-       and half a unit more C_1 at ss were tried (notes 1.25 and 1.26).
+     - Not met at ss_cold. The loss there was 1.52 mS on the upper
+       sideband; the slow-corner bit (wider LO pulses, half a unit more C_1,
+       a quarter more bias) took it to 0.46 and 0.37 mS, and the settings
+       with less loss gave a lower output or no -Gm1 headroom (notes 1.25,
+       1.27 and 1.29).
      - project row path_loss, unmet at ss_cold and listed in signoff/pending
    * - R24
      - A 0.2 pF residual parts the sidebands by 1.3 to 1.8 dB at 500 ohm.
      - medium
-     - C_1 set for the centre, so the sidebands lie within 1 dB at every
-       corner. With every switch open the residual is under 200 fF and the
-       node still shows a negative conductance, so the LO phases keep their
-       overlap.
+     - C_1 set for the centre, so the sidebands lie within 1 dB at tt and
+       ff_hot (-0.82 and -0.17 dB), and -1.31 dB at ss_cold with the
+       slow-corner bit. With every switch open the residual is under 200 fF
+       and the node still shows a negative conductance, so the LO phases
+       keep their overlap.
      - project rows balance and c1_residual; c1loop bench at every corner
 
 4. Open items
 =============
 
 R8 and R10 are closed for the locked corners: the skirt of the redesigned
-core is 17.59, 18.05 and 16.85 dB at tt, ss_cold and ff_hot on the extracted
+core is 17.84, 18.85 and 16.80 dB at tt, ss_cold and ff_hot on the extracted
 core. The crossings of the previous core left a fitted skirt of 12.1 to
 13.0 dB where the core supply is low with hot or mixed passives, and the
 crossings have not been run on the redesigned core.
 
 R19 and R20 are closed: the net loss per path is positive on both sidebands
-at every corner, and the tt and ff_hot sidebands lie within 1.2 dB. R11, R13,
-R16, R23 and R24 stay open at ss_cold. There the drain lags its RF node by
-16.7 degrees with every switch open and the passband sits below the carrier,
-so the upper sideband misses -2 dBm (-4.52 dBm), the balance is -4.85 dB, the
-model's 10 MHz tone falls 3.66 dB below its 5 MHz tone and the mismatch
-nominal droops by 4.16 dB, which fails 18 of 20 samples. With every switch
-open the RF node still shows about -6.5 mS, so the LO phases keep their
-overlap (R16). R18 is met at ss_cold but not at tt and ff_hot, where the
-skirt from the input node is 11.04 and 9.74 dB. Each of these is listed in
-signoff/pending with the attempts that were made (design notes, sections
-1.21 to 1.26 and 6.5).
+at every corner. The mismatch run keeps all 20 samples with the slow-corner
+bit, and the model's 10 MHz tone lies within 2.82 dB of its 5 MHz tone at
+every corner. R11, R13, R16, R23 and R24 stay open at ss_cold. There the LO pulses are widened and half a unit more C_1 is
+switched in, which took the weaker sideband from -4.52 to -2.32 dBm and the
+balance from -4.85 to -1.31 dB, but the weaker sideband still misses -2 dBm,
+the loss per path is 0.37 mS and the -Gm1 device has 6 mV of headroom left.
+With every switch open the RF node still shows about -6.5 mS, so the LO
+phases keep their overlap (R16). R18 is met at ss_cold but not at tt and
+ff_hot, where the skirt from the input node is 11.21 and 9.73 dB. Each of
+these is listed in signoff/pending with the attempts that were made (design
+notes, sections 1.21 to 1.29 and 6.5).

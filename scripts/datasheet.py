@@ -66,7 +66,7 @@ DIAGRAM = r"""
                                       |   +---C_1---+    |           [ctune 5 b]             [det]--[cmp]--flag
                                       +-[SW_LB, C_F]-----+                                              |
                                       +-[SW_Z, C_R, SW_R, C_Z]--tap = A_Z vo (own side), trim0 trim1   vth
- lo1..lo4 --[lobuf x4]-- every switch gate          [bias]-- vbn, vbp      trim2: -Gm1 bias at ss
+ lo1..lo4 --[lobuf x4]-- every switch gate          [bias]-- vbn, vbp      trim2: LO width, C_1, bias at ss
 """
 
 TAGS = {

@@ -21,9 +21,10 @@ Each pin reaches its samplers through 100 ohm and a 49 pF inverted PMOS gate,
 so the source of a path is 664 ohm and the pole pair, not the input pole,
 carries most of the skirt. Three static trim pins are set once per process
 corner from the same generated table as the tank code (benches/tune_table.inc):
-trim0 and trim1 each switch a unit onto the lower side of the A_Z taps, which
-holds A A_Z within 3 % over the corners, and trim2 adds a quarter to the -Gm1
-bias at the slow corner.
+trim0 and trim1 switch a 0.25 and a 0.75 pF unit onto the lower side of the
+A_Z taps, which holds A A_Z within 3 % over the corners, and trim2, the
+slow-corner bit, widens the LO pulses, switches in half a unit more C_1 and
+adds a quarter to the -Gm1 bias at ss.
 
 ```
  bbip bbin bbqp bbqn                                     vdd18 (centre tap)
@@ -33,7 +34,7 @@ bias at the slow corner.
                                       |   +---C_1---+    |           [ctune 5 b]             [det]--[cmp]--flag
                                       +-[SW_LB, C_F]-----+                                              |
                                       +-[SW_Z, C_R, SW_R, C_Z]--tap = A_Z vo (own side), trim0 trim1   vth
- lo1..lo4 --[lobuf x4]-- every switch gate          [bias]-- vbn, vbp      trim2: -Gm1 bias at ss
+ lo1..lo4 --[lobuf x4]-- every switch gate          [bias]-- vbn, vbp      trim2: LO width, C_1, bias at ss
 ```
 
 ## 1. Results
@@ -52,19 +53,19 @@ tag, the line-up and its plots.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| main_tt, output at 8 MHz, weaker sideband (dBm) | at least -2 | -0.80 | | | met, extracted |
-| pout_8m, output at 8 MHz, weaker sideband (dBm) | at least -2 | -0.80 | -4.52 | +0.64 | missed at ss_cold, extracted |
-| skirt_48m, 8 MHz over 48 MHz, upper side (dB) | at least 15 | 17.59 | 18.05 | 16.85 | met, extracted |
-| power_typ, both rails (mW) | at most 60 | 57.66 | | | met, extracted |
-| pole_q, from the step fit | at most 1.5 | 0.52 | 0.62 | 0.54 | met, extracted (both configurations) |
-| mc_yield, samples kept of 20 | at least 0.95 | | 0.10 | | missed, schematic core with extracted wiring |
+| main_tt, output at 8 MHz, weaker sideband (dBm) | at least -2 | -0.47 | | | met, extracted |
+| pout_8m, output at 8 MHz, weaker sideband (dBm) | at least -2 | -0.47 | -2.32 | +0.54 | missed at ss_cold, extracted |
+| skirt_48m, 8 MHz over 48 MHz, upper side (dB) | at least 15 | 17.84 | 18.85 | 16.80 | met, extracted |
+| power_typ, both rails (mW) | at most 60 | 57.88 | | | met, extracted |
+| pole_q, from the step fit | at most 1.5 | 0.52 | 0.56 | 0.54 | met, extracted (both configurations) |
+| mc_yield, samples kept of 20 | at least 0.95 | | 1.00 | | met, schematic core with extracted wiring |
 | det_delta (dB) | at least 10 | 15.02 | 14.58 | 15.39 | met, schematic |
 | det_flags, of 2 | at least 2 | 2 | 2 | 2 | met, schematic |
 | driver_mu | at least 1 | 1.019 | 1.016 | 1.024 | met, extracted core as the TIA input |
 | bias_start (uA) | 5 to 100 | 26.1 | 20.0 | 34.3 | met, extracted core as the load |
-| flat_5_10, 10 MHz over 5 MHz (dB) | -3 to 3 | -2.63 | -3.66 | -1.48 | missed at ss_cold, model |
-| model_8m, model minus transistors at 8 MHz (dB) | -1 to 1 | -1.05 | -0.11 | -0.66 | missed at tt, model against extracted |
-| cim3, stretch (dBc) | at most -40 | -37.6 | -40.6 | -36.9 | missed at tt and ff_hot, model |
+| flat_5_10, 10 MHz over 5 MHz (dB) | -3 to 3 | -2.66 | -2.82 | -1.51 | met, model |
+| model_8m, model minus transistors at 8 MHz (dB) | -1 to 1 | -1.13 | -1.61 | -0.64 | missed at tt and ss_cold, model against extracted |
+| cim3, stretch (dBc) | at most -40 | -37.2 | -37.7 | -36.9 | missed, model |
 | seq_bench, failures | at most 0 | 0 | | | met, logic |
 | seq_cases, cases run | at least 3 | 4 | | | met, logic |
 | seq_reset, unknown outputs after reset | at most 0 | 0 | | | met, logic |
@@ -72,7 +73,7 @@ tag, the line-up and its plots.
 | flow_setup, worst setup slack (ns) | at least 0 | 4.57 | | | met, routed sequencer |
 | flow_hold, worst hold slack (ns) | at least 0 | 0.12 | | | met, routed sequencer |
 | testmode, pass bits of 2 | at least 2 | 2 | | | met, extracted |
-| noise_48m, stretch, .noise estimate (dBc/Hz) | at most -150 | -164.5 | -162.6 | -164.5 | met, estimate on extracted |
+| noise_48m, stretch, .noise estimate (dBc/Hz) | at most -150 | -164.7 | -162.3 | -164.5 | met, estimate on extracted |
 
 The project adds rows of its own for the design review. The tx, step and
 c1loop rows are judged on the extracted core. path_loss takes the smaller of
@@ -80,19 +81,19 @@ the two sidebands' net loss per path.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| sideband, wanted over image (dB) | at least 30 | 40.70 | 31.40 | 48.29 | met |
-| balance, upper over lower sideband (dB) | -1 to 1 | -1.19 | -4.85 | -0.09 | missed at tt and ss_cold |
-| path_loss, net loss per path (mS) | 0.05 to 0.25 | 0.143 | 0.164 | 0.077 | met |
-| core_skirt, skirt from the input node (dB) | at least 12 | 11.04 | 12.31 | 9.74 | missed at tt and ff_hot |
-| pole_pair, fitted b/a | 0.3 to 0.75 | 0.106 | 0 | 1.19 | missed |
-| c1_residual, RF node with every switch open (fF) | at least 200 | 176 | 94 | 151 | missed |
-| tap_ratio, A_Z tap over own drain | 0.85 to 0.95 | 0.899 | 0.942 | 0.860 | met |
-| lo_gap, adjacent LO phases at 0.35 V (ps) | at least 0 | -14.7 | -9.7 | -12.5 | missed |
-| vi_budget, RF node at 8 MHz (mV) | at least 60 | 62.8 | | | met |
-| gm1_headroom, least V_DS - V_DSAT (V) | at least 0 | 0.114 | 0.041 | 0.140 | met |
-| hv_headroom, least V_DS - V_DSAT (V) | at least 0 | 0.553 | 0.718 | 0.432 | met |
-| fit_match, step fit error (%) | at most 5 | 0.77 | 1.74 | 0.57 | met |
-| gm1_vds_off, -Gm1 drain on the ramp (V) | at most 1.5 | 0.48 | 0.57 | 0.57 | met |
+| sideband, wanted over image (dB) | at least 30 | 41.29 | 31.96 | 47.77 | met |
+| balance, upper over lower sideband (dB) | -1 to 1 | -0.82 | -1.31 | -0.17 | missed at ss_cold |
+| path_loss, net loss per path (mS) | 0.05 to 0.25 | 0.142 | 0.366 | 0.097 | missed at ss_cold |
+| core_skirt, skirt from the input node (dB) | at least 12 | 11.21 | 12.80 | 9.73 | missed at tt and ff_hot |
+| pole_pair, fitted b/a | 0.3 to 0.75 | 1.50 | 0.83 | 1.05 | missed |
+| c1_residual, RF node with every switch open (fF) | at least 200 | 135 | 108 | 161 | missed |
+| tap_ratio, A_Z tap over own drain | 0.85 to 0.95 | 0.917 | 0.942 | 0.859 | met |
+| lo_gap, adjacent LO phases at 0.35 V (ps) | at least 0 | -14.6 | -60.7 | -12.4 | missed |
+| vi_budget, RF node at 8 MHz (mV) | at least 60 | 64.3 | | | met |
+| gm1_headroom, least V_DS - V_DSAT (V) | at least 0 | 0.108 | 0.006 | 0.142 | met |
+| hv_headroom, least V_DS - V_DSAT (V) | at least 0 | 0.543 | 0.663 | 0.435 | met |
+| fit_match, step fit error (%) | at most 5 | 0.75 | 0.84 | 0.57 | met |
+| gm1_vds_off, -Gm1 drain on the ramp (V) | at most 1.5 | 0.48 | 0.56 | 0.57 | met |
 | det_load, detector input (fF) | at most 50 | 20.8 | 20.6 | 21.2 | met |
 
 The line-up below follows the upper 8 MHz tone from the pin to rfout in the
@@ -101,14 +102,14 @@ same tx runs (extracted core). Each pin is driven with 100 mV peak through
 
 | Stage | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| input node after R_in (mV) | 74.5 | 70.6 | 80.9 |
-| RF node (mV) | 62.8 | 40.9 | 70.9 |
-| gate over RF node | 0.870 | 0.886 | 0.849 |
-| A, gate to drain | 1.93 | 1.87 | 2.13 |
-| rfout (mV) | 288 | 188 | 340 |
-| net loss per path, upper and lower (mS) | 0.19, 0.14 | 1.52, 0.16 | 0.08, 0.15 |
-| upper, lower sideband (dBm) | -0.80, +0.39 | -4.52, +0.33 | +0.64, +0.73 |
-| core and driver rails (mW) | 9.19, 48.47 | 6.93, 34.60 | 11.78, 73.92 |
+| input node after R_in (mV) | 75.1 | 71.2 | 80.6 |
+| RF node (mV) | 64.3 | 54.9 | 70.1 |
+| gate over RF node | 0.869 | 0.886 | 0.850 |
+| A, gate to drain | 1.96 | 1.79 | 2.12 |
+| rfout (mV) | 300 | 242 | 337 |
+| net loss per path, upper and lower (mS) | 0.14, 0.17 | 0.46, 0.37 | 0.10, 0.15 |
+| upper, lower sideband (dBm) | -0.47, +0.35 | -2.32, -1.01 | +0.54, +0.71 |
+| core and driver rails (mW) | 9.34, 48.54 | 7.05, 35.17 | 12.00, 73.89 |
 
 The same runs print the figures below, which gate nothing. The transistor
 CIM3 is the counter-IM3 at f_LO - 24 MHz of the 8 MHz record. The last two
@@ -116,27 +117,31 @@ lines come from the c1loop bench, with every switch open.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| fitted natural frequency (MHz) | 15.5 | 7.5 | 19.0 |
-| fitted 5-to-10 MHz droop (dB) | -2.87 | -3.91 | -1.62 |
-| RF gain, drain over RF node (step) | 1.67 | 1.63 | 1.80 |
-| transistor CIM3 (dBc) | -37.7 | -40.6 | -36.9 |
-| RF node conductance (mS) | -6.73 | -6.49 | -6.45 |
-| drain lag behind the RF node (degrees) | 18.9 | 16.7 | 19.2 |
+| fitted natural frequency (MHz) | 17.3 | 7.6 | 19.1 |
+| fitted 5-to-10 MHz droop (dB) | -2.92 | -3.09 | -1.66 |
+| RF gain, drain over RF node (step) | 1.70 | 1.55 | 1.80 |
+| transistor CIM3 (dBc) | -37.2 | -37.7 | -36.9 |
+| RF node conductance (mS) | -6.34 | -6.57 | -6.49 |
+| drain lag behind the RF node (degrees) | 17.5 | 16.8 | 19.3 |
 
 The redesigned core holds its net loss per path positive on both sidebands at
 every corner, so the RF node no longer regenerates in operation, and the
-sidebands lie within 1.2 dB at tt and ff_hot (2.35 and 2.91 dB before). At
-ss_cold the passband still sits below the carrier. The upper sideband's loss
-is 1.5 mS there, so it misses -2 dBm, the fitted droop of the step is 3.9 dB
-and the mismatch nominal droops by 4.16 dB, which fails most samples on the
-4 dB limit (design notes, sections 1.21 to 1.26). With every switch open the
-RF node still shows about -6.5 mS, so the LO phases keep their overlap.
+sidebands lie within 0.9 dB at tt and ff_hot. At ss_cold adjacent LO phases
+parted at the switch threshold and the passband sat below the carrier
+(-4.52 and +0.33 dBm). The slow-corner bit now widens the LO pulses there by
+about 50 ps and switches in half a unit more C_1, which gives -2.32 and
+-1.01 dBm, a balance of -1.31 dB, and a mismatch run that keeps all 20
+samples (nominal droop 3.16 dB). The weaker sideband still misses -2 dBm at
+ss_cold: every setting tried that reached it took the -Gm1 device out of
+saturation at the signal trough (design notes, sections 1.27 to 1.29). With
+every switch open the RF node still shows about -6.5 mS, so the LO phases
+keep their overlap.
 
-signoff/fmod.toml passes on its own: zero DRC errors, an LVS match of 127
-devices and 17 ports, capacitance extraction (5903 fF of wiring on a cell of
+signoff/fmod.toml passes on its own: zero DRC errors, an LVS match of 114
+devices and 17 ports, capacitance extraction (5934 fF of wiring on a cell of
 0.46 mm2), pole_q on the extracted core at every corner, and the planted
 layout slip caught by LVS. In signoff/spoquad.toml the planted divider slip is
-caught by tap_ratio. The core holds 160200 um2 of MIM, under the kit's
+caught by tap_ratio. The core holds 160443 um2 of MIM, under the kit's
 recommended 174800 um2 per chip, and its input capacitors are PMOS gates for
 that reason.
 
@@ -182,26 +187,26 @@ model bench.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| model, upper 8 MHz (dBm) | -1.85 | -4.62 | -0.02 |
-| transistors, upper 8 MHz (dBm) | -0.80 | -4.52 | +0.64 |
-| model, lower 8 MHz (dBm) | +0.12 | +0.60 | +0.29 |
-| transistors, lower 8 MHz (dBm) | +0.39 | +0.33 | +0.73 |
-| model minus transistors, lower (dB) | -0.26 | +0.27 | -0.44 |
-| flat_db, model (dB) | -2.63 | -3.66 | -1.48 |
-| CIM3, model and transistors (dBc) | -37.6 | -40.6 | -36.9 |
-| fitted Q, natural frequency (MHz) | 0.52, 15.5 | 0.62, 7.5 | 0.54, 19.0 |
-| fitted a, b, T (ns) | 12.6, 1.34, 200 | 24.8, 0, 0.1 | 5.4, 6.4, 21.0 |
-| kappa | 0.175 + 0.373j | -0.061 + 0.700j | 0.041 + 0.137j |
-| c3 (1/V^2) | 4.15 | 5.30 | 1.94 |
+| model, upper 8 MHz (dBm) | -1.59 | -3.92 | -0.10 |
+| transistors, upper 8 MHz (dBm) | -0.47 | -2.32 | +0.54 |
+| model, lower 8 MHz (dBm) | +0.04 | -0.41 | +0.28 |
+| transistors, lower 8 MHz (dBm) | +0.35 | -1.01 | +0.71 |
+| model minus transistors, lower (dB) | -0.31 | +0.59 | -0.43 |
+| flat_db, model (dB) | -2.66 | -2.82 | -1.51 |
+| CIM3, model and transistors (dBc) | -37.2 | -37.7 | -36.9 |
+| fitted Q, natural frequency (MHz) | 0.52, 17.3 | 0.56, 7.6 | 0.54, 19.1 |
+| fitted a, b, T (ns) | 11.0, 16.5, 200 | 115, 95.4, 0.61 | 6.1, 6.4, 20.9 |
+| kappa | 0.239 + 0.330j | -0.242 + 0.320j | 0.146 + 0.161j |
+| c3 (1/V^2) | 4.14 | 2.68 | 2.39 |
 
 The cubic is fitted at the one level of the 8 MHz record, so the model's CIM3
 equals the transistors' there by construction and the cim3 row reads the
 transistors' counter-IM3 through the model (design notes, section 6.2). At
-ss_cold the fit finds no positive path (b = 0, T at its lower bound) and puts
-the passband below the carrier, as the transistors' balance of -4.85 dB does,
-and the upper sideband droops by 3.66 dB from 5 to 10 MHz. At tt the fit puts
-T at its upper bound, and the model's upper tone lies 1.05 dB below the
-transistors' (design notes, sections 6.3 and 6.5).
+ss_cold the fit puts T at 0.61 ns, so its positive path is no more than a
+larger a, and at tt it puts T at its 200 ns bound. The model's upper tone
+lies 1.13 and 1.61 dB below the transistors' at tt and ss_cold, because the
+200 mV step of the fit is compressed and the model adds its own cubic on the
+fitted gain (design notes, section 6.5).
 
 ## 3. Test mode
 

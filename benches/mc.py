@@ -67,12 +67,17 @@ def schematic_core(cells: str) -> str:
 
 
 def simulate(folder: Path, header: str, cells: str) -> tuple[Path, Path]:
-    """The nominal and the sample step records, both run at once."""
+    """The nominal and the sample step records, one after the other.
+
+    Sign-off already runs one bench per core, so a second run at once would
+    only share a core.
+    """
     text = body("step.sp", cells)
     nominal = write(folder / "nominal", "step", "nominal step run", nominal_header(header),
                     cells, text)
     sample = write(folder / "sample", "step", "mismatch step run", header, cells, text)
-    run_all([nominal, sample])
+    run_all([nominal])
+    run_all([sample])
     return nominal.with_suffix(".txt"), sample.with_suffix(".txt")
 
 

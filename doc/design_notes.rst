@@ -832,7 +832,10 @@ capacitance on the RF node and on the trim's own plate, and a wider switch
 costs more. Half a unit behind a 10 um switch, switched by trim2 with the
 three bias trim units, was drawn (XC1TP, XC1TN, XS1TP, XS1TN). Every
 setting that reached -2 dBm left gm1_headroom below zero, so pout_8m at
-ss_cold stays open.
+ss_cold stays open. In the sign-off run of the drawn core with the
+slow-corner bit, ss_cold gives -2.32 and -1.01 dBm, a balance of -1.31 dB,
+0.46 and 0.37 mS of loss and 6.5 mV of -Gm1 headroom, and tt -0.47 and
++0.35 dBm with the 0.25 pF tap unit.
 
 2. Benches and measurement
 ==========================
@@ -979,13 +982,21 @@ ns in place of 20 ns, with the same 130 ns after it, moved the fitted gain by
 0.001), in 6.7 % fewer time points. Together with the sources of section 2.8
 it moved the gain at tt by -0.057 dB, so the step stays at 20 ns.
 
-2.11 Nominal and sample at once
--------------------------------
-The mismatch bench runs each sample's own nominal beside the sample, as two
-ngspice runs at once. With the sources of section 2.8, one sample at ss_cold
-ended 1.8 minutes after it began, where its two runs in turn take 3.8
-minutes. Its CPU time is unchanged. CI runs pytest (1.5 minutes) beside the
-sign-off runs for the same reason.
+2.11 Nominal and sample at once (not kept)
+-----------------------------------------
+The mismatch bench ran each sample's own nominal beside the sample, as two
+ngspice runs at once, and CI ran pytest beside the sign-off runs (make -j2
+test). One sample at ss_cold then ended 1.8 minutes after it began, where
+its two runs in turn take 3.8 minutes. In the clean-clone CI run of 9f23dac
+the flow bench failed: make -j2 handed its jobserver down through signoff to
+the OpenROAD flow's own make, which then ran its steps at once and stopped
+on a missing floorplan file. The same bench with MAKEFLAGS=-j2 failed the
+same way on its own. The flow runner now clears the caller's make flags, and
+with MAKEFLAGS=-j2 the bench passed. That CI run took 231.9 CPU-minutes,
+against 192.8 for make signoff alone on the same core shortly before, and
+its tx runs took 21 minutes each where they had taken 14. Since
+sign-off already runs one bench per core, the nominal and the sample now run
+in turn again and CI runs pytest before the sign-off runs.
 
 2.12 Model tone records side by side
 ------------------------------------

@@ -21,6 +21,7 @@ VARIANT = "base"
 THREADS = 2
 TARGETS = ("finish", "drc")
 TAIL_LINES = 20
+MAKE_FLAGS = ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")
 
 # The report prints slack to 10 ps, the metrics file in full
 SLACK_AGREEMENT_NS = 0.006
@@ -204,8 +205,12 @@ def run(out: Path) -> None:
     work.mkdir(parents=True, exist_ok=True)
     command = ["make", "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
                f"FLOW_VARIANT={VARIANT}", f"NUM_CORES={THREADS}", *TARGETS]
+
+    # The flow's steps must run in turn. A caller's make flags (make -j2 test
+    # in CI) would hand its jobserver down and run them at once.
+    env = {name: value for name, value in os.environ.items() if name not in MAKE_FLAGS}
     with open(out / "flow.log", "w") as log:
-        done = subprocess.run(command, cwd=work, stdout=log, stderr=subprocess.STDOUT)
+        done = subprocess.run(command, cwd=work, stdout=log, stderr=subprocess.STDOUT, env=env)
     if done.returncode != 0:
         tail = (out / "flow.log").read_text(errors="replace").splitlines()[-TAIL_LINES:]
         raise FlowError(f"make stopped with exit code {done.returncode}:\n" + "\n".join(tail))

@@ -92,13 +92,14 @@ def test_netlist_without_core_fails():
 # ------------------------------------------------------------------------------
 # Nominal and sample runs
 # ------------------------------------------------------------------------------
-def test_nominal_and_sample_run_together(tmp_path, monkeypatch):
+def test_nominal_then_sample(tmp_path, monkeypatch):
     batches = []
     monkeypatch.setattr(mc, "body", lambda deck, cells: f"* body of {deck}")
     monkeypatch.setattr(mc, "run_all", lambda decks: batches.append(list(decks)))
     nominal, sample = mc.simulate(tmp_path, HEADER, "* cells")
 
-    assert len(batches) == 1 and len(batches[0]) == 2
+    assert [len(batch) for batch in batches] == [1, 1]
+    assert [batch[0].parent.name for batch in batches] == ["nominal", "sample"]
     assert nominal == tmp_path / "nominal" / "step.txt"
     assert sample == tmp_path / "sample" / "step.txt"
     nominal_deck = (tmp_path / "nominal" / "step.sp").read_text()

@@ -2,6 +2,7 @@
 # test_run_flow.py  Figures from the OpenROAD flow's reports
 # ==============================================================================
 import json
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -137,3 +138,22 @@ def test_every_kind_of_violation_counts(tmp_path):
     assert result["parts"] == {"route": 2, "antenna": 7, "klayout": 1, "slew": 5, "fanout": 0, "cap": 0}
     assert result["violations"] == 15
     assert result["density"] == 14
+
+
+def test_flow_make_gets_no_caller_make_flags(tmp_path, monkeypatch):
+    flow_home = tmp_path / "orfs"
+    flow_home.mkdir()
+    (flow_home / "Makefile").write_text("")
+    seen = {}
+
+    def fake_run(command, cwd, stdout, stderr, env):
+        seen.update(env)
+        return subprocess.CompletedProcess(command, 0)
+
+    monkeypatch.setenv("FLOW_HOME", str(flow_home))
+    monkeypatch.setenv("MAKEFLAGS", "-j2 --jobserver-auth=3,4")
+    monkeypatch.setenv("MAKELEVEL", "1")
+    monkeypatch.setattr(run_flow.subprocess, "run", fake_run)
+    run_flow.run(tmp_path / "out")
+    assert "MAKEFLAGS" not in seen and "MAKELEVEL" not in seen
+    assert seen["FLOW_HOME"] == str(flow_home)

@@ -255,7 +255,7 @@ and vth is the det bench's 0.12 V.
 | seqtb | failures 0, cases 4 |
 | seqreset | unknown outputs 0 over 5120 checks |
 | flow | violations 0, setup slack 4.57 ns (flag input, 5 ns bound), hold slack 0.12 ns |
-| testmode | passes 2; det 765 mV in band and 28 mV at the offset against 120 mV |
+| testmode | passes 2; det 800 mV in band and 28 mV at the offset against 120 mV |
 
 ## 4. Set-up
 
@@ -360,8 +360,9 @@ halves their time and leaves their figures unchanged (design notes, section
 ## 7. Open items
 
 Everything that fails in sign-off is listed in signoff/pending with its best
-figure. The redesigned core misses -2 dBm on its upper sideband at ss_cold,
-its mismatch run keeps 2 of 20 samples on the droop limit, the model misses
-the transistors by 1.05 dB at tt, and the crossed corners have not been run
-on it. Outside sign-off, `.ci/run` takes 231.5 CPU-minutes against the
-project's budget of 200.
+figure. At ss_cold the weaker sideband gives -2.32 dBm against -2 dBm, the
+balance is -1.31 dB and the loss per path 0.37 mS, and the settings tried
+that did better there left the -Gm1 device no headroom. The model misses the
+transistors by 1.13 and 1.61 dB at tt and ss_cold, the skirt from the input
+node is under 12 dB at tt and ff_hot, and the crossed corners have not been
+run on the redesigned core.

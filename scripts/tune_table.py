@@ -26,8 +26,9 @@ RUNS = ROOT / "build" / "tune_table"
 CORNERS = ("tt", "ss_cold", "ff_hot")  # in pcorner order
 
 # Core trims of each corner: the A_Z tap code (bit 0 and bit 1 each add a
-# lower unit to the tap, 0.25 and 0.75 pF) and the slow-corner bit, which adds
-# mirror units to the core bias and widens the LO pulses at ss. They
+# lower unit to the tap, 0.25 and 0.75 pF) and the slow-corner bit, which at ss
+# adds mirror units to the core bias, switches in half a unit of C_1 and widens
+# the LO pulses. They
 # come from step and tx runs of the core at each corner (design notes, section
 # 1.21), not from the tune bench.
 TRIMS = {"tt": (1, 0), "ss_cold": (0, 1), "ff_hot": (3, 0)}

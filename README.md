@@ -315,39 +315,42 @@ The project is laid out as below.
 
 ## 6. CPU time
 
-`.ci/run` on a clean clone of commit 254f749, with HOME an empty folder and
-nothing else running on an 8-core machine, took 41.7 minutes of wall time and
-231.5 CPU-minutes (user 229.7, sys 1.8), and exited 0. That is over the
+`.ci/run` on a clean clone of commit d7b219a, with HOME an empty folder and
+nothing else running on an 8-core machine, took 40.9 minutes of wall time and
+233.5 CPU-minutes (user 231.5, sys 2.0), and exited 0. That is over the
 project's budget of 200 CPU-minutes, which a 2-core machine needs to finish
-within 120 minutes, and over the 30 minutes aimed at on 8 cores. The
-redesigned core is larger and slower to simulate than the one it replaced,
-which took 172.0 CPU-minutes, and the mismatch run alone grew from 80.5 to
-100.5 minutes. The budget is open (section 7). Its two sign-off runs gave the
-figures of sections 1 to 3: SIGNOFF PASS for fmod, and SIGNOFF OPEN for
-spoquad with everything that failed listed in signoff/pending, the planted
-divider slip and sequencer slip caught, and the planted Q-pair swap listed
-there because model_8m, which it targets, misses at tt without it.
-doc/datasheet.rst was written from that run. Each figure below is the time
-from the first to the last file of a run in build/signoff. The two
-configurations run at once and share the cores, so a run that overlapped more
-runs than there are cores took longer than its own CPU time. The model bench
-runs its step and its tone records side by side, and a planted fault runs its
-corners side by side.
+within 120 minutes, and over the 30 minutes aimed at on 8 cores. The budget
+is open (section 7). `make signoff` alone on the same core took 192.8
+CPU-minutes and 36.5 minutes shortly before, and single runs took up to half
+as long again in the CI run (tx 15.6 against 13.6 minutes), so the machine's
+speed varied between the two (design notes, sections 2.6 to 2.12). Its two
+sign-off runs gave the figures of sections 1 to 3: SIGNOFF PASS for fmod,
+and SIGNOFF OPEN for spoquad with everything that failed listed in
+signoff/pending, the planted divider slip and sequencer slip caught, and the
+planted Q-pair swap listed there because model_8m, which it targets, misses
+at tt and ss_cold without it. doc/datasheet.rst was written from that run.
+Each figure below is the time from the first to the last file of a run in
+build/signoff. The two configurations run at once and share the cores, so a
+run that overlapped more runs than there are cores took longer than its own
+CPU time. The model bench runs its step and its two tone records side by
+side, and a planted fault runs its corners side by side.
 
 | Bench | Runs | Minutes per run | Minutes in all |
 |---|---|---|---|
-| mc (sample and nominal step runs, schematic core with extracted wiring) | 20 | 4.6 to 7.0 | 100.5 |
-| tx (three 0.225 us records, extracted core) | 3 | 12.9 to 13.5 | 39.8 |
-| model (0.15 us step and two 0.225 us records, extracted core, then Icarus) | 3 | 9.1 to 9.6 | 28.0 |
-| step, fmod.toml | 3 | 4.7 to 4.9 | 14.4 |
-| planted Q-pair swap (model at three corners) | 1 | 12.6 | 12.6 |
-| lobuf | 3 | 2.7 to 2.8 | 8.3 |
-| step (0.15 us, extracted core), spoquad.toml | 3 | 2.3 to 2.4 | 7.1 |
-| testmode (0.32 us record, extracted core, sequencer in Icarus) | 1 | 5.2 | 5.2 |
-| planted divider slip (step at three corners) | 1 | 4.5 | 4.5 |
-| flow (OpenROAD, two threads) | 1 | 3.2 | 3.2 |
+| mc (nominal and sample step runs in turn, schematic core with extracted wiring) | 20 | 4.4 to 8.9 | 103.4 |
+| tx (two 0.225 us records and one 0.1625 us record, extracted core) | 3 | 15.6 to 15.9 | 47.4 |
+| model (0.15 us step and two 0.225 us records side by side, extracted core, then Icarus) | 3 | 8.4 to 8.8 | 25.8 |
+| step, fmod.toml | 3 | 5.5 to 5.6 | 16.6 |
+| lobuf | 3 | 3.4 to 3.5 | 10.2 |
+| testmode (0.32 us record, extracted core, sequencer in Icarus) | 1 | 7.4 | 7.4 |
+| step (0.15 us, extracted core), spoquad.toml | 3 | 2.3 to 2.5 | 7.1 |
+| flow (OpenROAD, two threads) | 1 | 3.8 | 3.8 |
 | startup | 3 | 1.0 | 3.0 |
-| det, drvstab, c1loop, noise, seqtb, seqreset, planted sequencer slip | 15 | under 0.6 | 3.3 |
+| det, drvstab, c1loop, noise, seqtb, seqreset | 14 | under 0.7 | 3.6 |
+
+The planted faults (divider slip, Q-pair swap and sequencer slip, each at
+every corner) ran after the spec rows and took 8.3 minutes of wall time in
+all, by signoff's log.
 
 An extracted core takes three to four times as long to simulate as its
 schematic, because every finger of a multi-finger device is a device of its
@@ -365,4 +368,6 @@ balance is -1.31 dB and the loss per path 0.37 mS, and the settings tried
 that did better there left the -Gm1 device no headroom. The model misses the
 transistors by 1.13 and 1.61 dB at tt and ss_cold, the skirt from the input
 node is under 12 dB at tt and ff_hot, and the crossed corners have not been
-run on the redesigned core.
+run on the redesigned core. Outside sign-off, `.ci/run` took 233.5
+CPU-minutes and 40.9 minutes in its last clean-clone run, against the budget
+of 200 and the 30 minutes aimed at.

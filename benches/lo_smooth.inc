@@ -14,10 +14,12 @@
 * the 8 MHz outputs at ss_cold by up to 0.15 dB, so the tone records keep the
 * pulse sources.
 .param lo_edge = {30p/t_lo}
-Blo1     los1     0        V = {vdd} * (time < {0.25*t_lo} ? 1 : min(1, max(0, max(1 - ((time - {0.25*t_lo})/{t_lo} - floor((time - {0.25*t_lo})/{t_lo}))/{lo_edge}, (((time - {0.25*t_lo})/{t_lo} - floor((time - {0.25*t_lo})/{t_lo})) - 0.75)/{lo_edge}))))
-Blo2     los2     0        V = {vdd} * (time < {0.50*t_lo} ? 1 : min(1, max(0, max(1 - ((time - {0.50*t_lo})/{t_lo} - floor((time - {0.50*t_lo})/{t_lo}))/{lo_edge}, (((time - {0.50*t_lo})/{t_lo} - floor((time - {0.50*t_lo})/{t_lo})) - 0.75)/{lo_edge}))))
-Blo3     los3     0        V = {vdd} * (time < {0.75*t_lo} ? 1 : min(1, max(0, max(1 - ((time - {0.75*t_lo})/{t_lo} - floor((time - {0.75*t_lo})/{t_lo}))/{lo_edge}, (((time - {0.75*t_lo})/{t_lo} - floor((time - {0.75*t_lo})/{t_lo})) - 0.75)/{lo_edge}))))
-Blo4     los4     0        V = {vdd} * (time < {1.00*t_lo} ? 1 : min(1, max(0, max(1 - ((time - {1.00*t_lo})/{t_lo} - floor((time - {1.00*t_lo})/{t_lo}))/{lo_edge}, (((time - {1.00*t_lo})/{t_lo} - floor((time - {1.00*t_lo})/{t_lo})) - 0.75)/{lo_edge}))))
+.func lo_cycle(x) {x - floor(x)}
+.func lo_level(delay) {time < delay ? 1 : min(1, max(0, max(1 - lo_cycle((time - delay)/t_lo)/lo_edge, (lo_cycle((time - delay)/t_lo) - 0.75)/lo_edge)))}
+Blo1     los1     0        V = {vdd} * lo_level({0.25*t_lo})
+Blo2     los2     0        V = {vdd} * lo_level({0.50*t_lo})
+Blo3     los3     0        V = {vdd} * lo_level({0.75*t_lo})
+Blo4     los4     0        V = {vdd} * lo_level({1.00*t_lo})
 Rlo1     los1     lo1      50
 Rlo2     los2     lo2      50
 Rlo3     los3     lo3      50

@@ -2,6 +2,7 @@
 # wrdata.py  Reader for ngspice wrdata column files
 # ==============================================================================
 import math
+import warnings
 from pathlib import Path
 
 import numpy as np
@@ -22,6 +23,34 @@ def read(path, names: list[str]) -> dict[str, tuple[np.ndarray, np.ndarray]]:
         raise MeasureError(f"{path}: no such file")
 
     columns = 2 * len(names)
+    table = parsed(path, columns)
+    if table is None:
+        table = checked(path, columns)
+
+    vectors = {}
+    for index, name in enumerate(names):
+        t, y = table[:, 2 * index], table[:, 2 * index + 1]
+        if np.any(np.diff(t) <= 0):
+            raise MeasureError(f"{path}: time of {name} is not strictly increasing")
+        vectors[name] = (t, y)
+    return vectors
+
+
+def parsed(path: Path, columns: int):
+    """The table as numpy reads it, or None for a file that the line reader must judge."""
+    try:
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore", UserWarning)
+            table = np.loadtxt(path, dtype=float, comments=None, ndmin=2)
+    except ValueError:
+        return None
+    if table.shape[0] == 0 or table.shape[1] != columns or not np.all(np.isfinite(table)):
+        return None
+    return table
+
+
+def checked(path: Path, columns: int) -> np.ndarray:
+    """The table read line by line, with the line and cause of the first fault."""
     rows = []
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         fields = line.split()
@@ -38,12 +67,4 @@ def read(path, names: list[str]) -> dict[str, tuple[np.ndarray, np.ndarray]]:
         rows.append(row)
     if not rows:
         raise MeasureError(f"{path}: no data")
-
-    table = np.array(rows)
-    vectors = {}
-    for index, name in enumerate(names):
-        t, y = table[:, 2 * index], table[:, 2 * index + 1]
-        if np.any(np.diff(t) <= 0):
-            raise MeasureError(f"{path}: time of {name} is not strictly increasing")
-        vectors[name] = (t, y)
-    return vectors
+    return np.array(rows)

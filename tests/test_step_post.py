@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from benches import step_post
-from measure import MeasureError
+from measure import MeasureError, polefit
 
 F_LO = step_post.F_LO
 STEP = 10e-12
@@ -44,6 +44,9 @@ def test_missing_column_fails(tmp_path):
 
 def test_no_fit_still_prints_the_tap(tmp_path, monkeypatch, capsys):
     # carriers with no step admit no fit, but the tap figures need none
+    # A short search fails as the full one does, in a second in place of 20 s.
+    monkeypatch.setattr(polefit, "SCOUT_EVALUATIONS", 2)
+    monkeypatch.setattr(polefit, "MAX_EVALUATIONS", 2)
     vo = carrier(0.17)
     write(tmp_path / "step.txt", [carrier(0.4), carrier(0.1), 0.6 + vo, -0.9 * vo])
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))

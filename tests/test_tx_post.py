@@ -22,8 +22,10 @@ def tone(f, amplitude):
 
 
 def write(path, columns):
-    path.write_text("\n".join(" ".join(f"{t:.6e} {x:.9e}" for x in row) for t, row in
-                              zip(T, np.array(columns).T)) + "\n")
+    table = np.empty((T.size, 2 * len(columns)))
+    table[:, 0::2] = T[:, None]
+    table[:, 1::2] = np.array(columns).T
+    np.savetxt(path, table, fmt=["%.6e", "%.9e"] * len(columns))
 
 
 def records(folder, upper=0.25, lower=0.2, vop_dip=0.0, von_dip=0.0, tap_sign=1.0,

@@ -1007,6 +1007,143 @@ corner. Each sideband is now a run of its own, so the three runs go side by
 side. At tt on the extracted core the bench then took about 5 minutes and
 gave every figure as before (err8 -1.128 dB, flat -2.659 dB).
 
+2.13 LO buffer step
+-------------------
+The lobuf bench ran its 4.2 ns record at a 0.5 ps step and took 2.6
+CPU-minutes at tt. It now runs at 1 ps. The table lists the CPU time and the
+largest move of any figure, from the run.sp of ``signoff sim`` rerun by hand
+at each corner with both steps side by side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CPU at 0.5 ps (s)
+     - CPU at 1 ps (s)
+     - lo_gap_ps
+     - Largest edge move (ps)
+     - lo_power_mw
+   * - tt
+     - 159
+     - 76
+     - -14.623 to -14.626
+     - +0.017 (fall)
+     - +0.003 %
+   * - ss_cold
+     - 120
+     - 65
+     - -60.715 to -60.717
+     - +0.014 (fall)
+     - +0.001 %
+   * - ff_hot
+     - 146
+     - 84
+     - -12.365 to -12.377
+     - +0.028 (fall)
+     - +0.016 %
+
+The widths moved by at most 0.014 ps. A shorter record was not taken,
+because the last 10 % fall of phase 4 comes at 3.75 ns at ss_cold, and an
+end at 4.0 ns would save 5 % of the run.
+
+2.14 Test mode record (not changed)
+-----------------------------------
+The testmode bench took 5.1 CPU-minutes at tt (42684 time points). With
+``klu`` it gave every figure as before to six digits in 315 against 322 CPU-s
+(the two runs side by side), which is within the spread of repeated runs, so
+KLU is not set. The settle count fixes sel_ns and done_ns, and the record
+ends 6 ns after done, so a shorter record would save under 1 %. A 20 ps step
+moved the model's 8 MHz tone by 0.09 dB (section 2.16) and the LO sources of
+section 2.8 moved the tx tones too, so neither was tried on the test mode.
+
+2.15 Test suite
+---------------
+pytest took 104 CPU-s at bd13d6a. Much of it went to writing and reading the
+225 ns records of the transmit tests line by line in Python, and to a full
+pole search on a record with no step. The wrdata reader now parses a file
+with numpy first (no comment character) and hands any file that numpy
+refuses, or whose shape or values are wrong, to the line reader, so every
+fault is reported as before. Both readers gave the same arrays, bit for bit,
+on the step, tone and test-mode records of the runs above. The transmit
+tests write their records with ``savetxt`` in the same format, and the no-fit
+test of the step bench runs a two-evaluation search, which fails as the full
+one does. The 314 tests then took 52 CPU-s, with the run at bd13d6a beside
+them. The slowest test left is the ringing envelope of the pole fit (9 s),
+whose search must run to its end to show that an unstable fit is refused.
+
+2.16 Lower-sideband tone record of the model bench
+--------------------------------------------------
+The model bench runs its step and both 8 MHz tone records side by side. No
+row reads the figures of the lower record (err8_lower_db, tr8_lower_dbm,
+model8_lower_dbm). The table gives the CPU time of each run, from one bench
+run at each corner. The same bench took 559 CPU-s at tt beside other runs,
+so the times vary by up to a quarter with the load of the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bench (CPU-s)
+     - Step (CPU-s)
+     - Upper tone (CPU-s)
+     - Lower tone (CPU-s)
+   * - tt
+     - 444
+     - 88
+     - 168
+     - 167
+   * - ss_cold
+     - 462
+     - 87
+     - 175
+     - 179
+   * - ff_hot
+     - 417
+     - 91
+     - 150
+     - 158
+
+The lower record costs 8.4 CPU-minutes over the three corners, and as much
+again in the planted Q-pair swap, which reruns the bench at every corner.
+It is kept. Neither tone record can be cut by much. A 20 ps step in place
+of 10 ps (22203 in place of 29988 time points) took 10 % less time at tt,
+but moved tr8 from -0.466 to -0.377 dBm and err8 from -1.128 to -1.214 dB.
+Moving the window 12.5 ns earlier, for a record of 212.5 ns, moved err8 by
++0.017 dB at tt and -0.039 dB at ss_cold, and cim3 by 0.6 dB at both. Moving
+it 6.25 ns earlier kept err8 and tr8 within 0.005 dB but moved cim3 by 0.1
+dB, for under 3 % of the record. These were read from the 225 ns records.
+The records save v(rfout) alone.
+
+2.17 Work run twice in CI (not changed)
+---------------------------------------
+Several benches simulate what another bench of the same run simulates too.
+Each bench must stand alone, so none of this is shared. The times are
+estimates from the runs above, and from section 2.8 (114 s) for the mismatch
+nominal. The step record of signoff/fmod.toml at tt and that of the model
+bench were equal, bit for bit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Repeated work
+     - CPU-minutes a CI run
+   * - Nominal record of each of the 20 mismatch runs, which draws no mismatch
+     - about 36 beyond one nominal
+   * - Model tone records, the stimulus and length of the tx 8 MHz pair
+     - about 17
+   * - Model step record, the step bench's record at the same corner
+     - about 4.4
+   * - Planted Q-pair swap, a model run at every corner while model_8m is open
+     - about 22, the two model rows above again
+   * - Step of signoff/fmod.toml, the same deck and cells as the step bench
+     - 4.2
+
+signoff reports that the Q-pair swap can catch nothing while model_8m misses
+at tt and ss_cold, and still runs it. The layout is drawn by make and again
+by each of the two layout faults, and spq_fmod is extracted by each
+configuration, which takes seconds. The whole run of signoff/fmod.toml took
+5.4 CPU-minutes on its own, 4.2 of them in its three step records.
+
 3. Driver and tank
 ==================
 

@@ -35,20 +35,14 @@ STEP_NS = 0.5
 RECORDS = {"upper5": (5e6, 1), "upper8": (8e6, 1), "upper10": (10e6, 1), "lower8": (8e6, -1)}
 SOURCES = ["model/spq_model.sv", "benches/model_tb.sv"]
 
-# Baseband phases in degrees of I and Q: I = cos and Q = sin for the upper
-# sideband, I = sin and Q = cos for the lower. Each tone runs on its own.
-SIDEBANDS = {"upper": (90, 0), "lower": (0, 90)}
-
 
 # ------------------------------------------------------------------------------
 # Transistors
 # ------------------------------------------------------------------------------
 def transistor_figures(folder: Path) -> dict[str, complex]:
-    """Output phasors of the transistor records: both 8 MHz sidebands, counter-IM3."""
-    upper = wrdata.read(folder / "upper" / "tone.txt", ["rfout"])["rfout"]
-    lower = wrdata.read(folder / "lower" / "tone.txt", ["rfout"])["rfout"]
+    """Output phasors of the transistor record: the upper 8 MHz sideband and its counter-IM3."""
+    upper = wrdata.read(folder / "tone.txt", ["rfout"])["rfout"]
     return {"upper": dft.tone(*upper, F_LO + F_TONE, *WINDOW),
-            "lower": dft.tone(*lower, F_LO - F_TONE, *WINDOW),
             "counter": dft.tone(*upper, F_LO - 3 * F_TONE, *WINDOW)}
 
 
@@ -141,12 +135,10 @@ def figures(fit: polefit.Fit, c3: float, transistor: dict, model: dict) -> dict[
     return {
         "flat_db":          db(model["upper10"], model["upper5"]),
         "err8_db":          db(model["upper8"], transistor["upper"]),
-        "err8_lower_db":    db(model["lower8"], transistor["lower"]),
         "cim3_dbc":         db(model["counter"], model["upper8"]),
         "model8_dbm":       dft.dbm(abs(model["upper8"])),
         "model8_lower_dbm": dft.dbm(abs(model["lower8"])),
         "tr8_dbm":          dft.dbm(abs(transistor["upper"])),
-        "tr8_lower_dbm":    dft.dbm(abs(transistor["lower"])),
         "tr_cim3_dbc":      db(transistor["counter"], transistor["upper"]),
         "fit_q":            fit.q,
         "fit_fn_mhz":       fit.fn_mhz,
@@ -167,12 +159,9 @@ def main() -> int:
         cells = decks.merge_fingers(cells)
         step = decks.write(folder, "step", "model fit, baseband step", header, cells,
                            decks.body("step.sp", cells))
-        tones = []
-        for side, (i_ph, q_ph) in SIDEBANDS.items():
-            text = f".param i_ph = {i_ph}\n.param q_ph = {q_ph}\n" + decks.body("model_tones.sp", cells)
-            tones.append(decks.write(folder / side, "tone", f"model check, 8 MHz {side} tone",
-                                     header, cells, text))
-        decks.run_all([step, *tones])
+        tone = decks.write(folder, "tone", "model check, 8 MHz upper tone", header, cells,
+                           decks.body("model_tones.sp", cells))
+        decks.run_all([step, tone])
 
         fit = fit_record(folder / "step.txt")
         if not fit.ok:

@@ -1,16 +1,14 @@
-Spoquad 8 MHz single-sideband record for the model
+Spoquad upper 8 MHz record for the model
 * ==============================================================================
-* model_tones.sp  8 MHz tone on one sideband, output only
+* model_tones.sp  Upper 8 MHz tone, output only
 * ==============================================================================
 .include cells/spoquad.spice
 .include benches/tune_table.inc
 .include benches/modulator.inc
 .include benches/lo_pulse.inc
 
-* The same records as the tx bench's 8 MHz pair, saving the output alone.
-* benches/model.py sets i_ph and q_ph ahead of this deck, I = cos and Q = sin
-* for the upper sideband, I = sin and Q = cos for the lower, and runs the two
-* sidebands side by side.
+* The tx bench's upper 8 MHz record, saving the output alone. The model's
+* lower sideband is compared with the tx bench's lower record in the docs.
 .option reltol=1e-3 trtol=20 klu
 
 * ------------------------------------------------------------------------------
@@ -19,6 +17,8 @@ Spoquad 8 MHz single-sideband record for the model
 .param f_bb   = 8e6
 .param bb_cm  = 0.15
 .param bb_pk  = 0.1
+.param i_ph   = 90
+.param q_ph   = 0
 
 * ------------------------------------------------------------------------------
 * Baseband

@@ -983,7 +983,7 @@ ns in place of 20 ns, with the same 130 ns after it, moved the fitted gain by
 it moved the gain at tt by -0.057 dB, so the step stays at 20 ns.
 
 2.11 Nominal and sample at once (not kept)
------------------------------------------
+------------------------------------------
 The mismatch bench ran each sample's own nominal beside the sample, as two
 ngspice runs at once, and CI ran pytest beside the sign-off runs (make -j2
 test). One sample at ss_cold then ended 1.8 minutes after it began, where
@@ -1073,11 +1073,11 @@ whose search must run to its end to show that an unstable fit is refused.
 
 2.16 Lower-sideband tone record of the model bench
 --------------------------------------------------
-The model bench runs its step and both 8 MHz tone records side by side. No
-row reads the figures of the lower record (err8_lower_db, tr8_lower_dbm,
-model8_lower_dbm). The table gives the CPU time of each run, from one bench
-run at each corner. The same bench took 559 CPU-s at tt beside other runs,
-so the times vary by up to a quarter with the load of the machine.
+The model bench ran its step and both 8 MHz tone records side by side, and
+no row reads the figures of the lower record (err8_lower_db, tr8_lower_dbm).
+The table gives the CPU time of each run, from one bench run at each corner.
+The same bench took 559 CPU-s at tt beside other runs, so the times vary by
+up to a quarter with the load of the machine.
 
 .. list-table::
    :header-rows: 1
@@ -1103,16 +1103,19 @@ so the times vary by up to a quarter with the load of the machine.
      - 150
      - 158
 
-The lower record costs 8.4 CPU-minutes over the three corners, and as much
+The lower record cost 8.4 CPU-minutes over the three corners, and as much
 again in the planted Q-pair swap, which reruns the bench at every corner.
-It is kept. Neither tone record can be cut by much. A 20 ps step in place
-of 10 ps (22203 in place of 29988 time points) took 10 % less time at tt,
-but moved tr8 from -0.466 to -0.377 dBm and err8 from -1.128 to -1.214 dB.
-Moving the window 12.5 ns earlier, for a record of 212.5 ns, moved err8 by
-+0.017 dB at tt and -0.039 dB at ss_cold, and cim3 by 0.6 dB at both. Moving
-it 6.25 ns earlier kept err8 and tr8 within 0.005 dB but moved cim3 by 0.1
-dB, for under 3 % of the record. These were read from the 225 ns records.
-The records save v(rfout) alone.
+The bench now runs the upper record alone, which model_8m compares. It still
+prints the model's lower sideband (model8_lower_dbm), and the README sets it
+beside the tx bench's lower record of the same run, which is the same
+stimulus and length. Neither tone record can be cut by much. A 20 ps step in
+place of 10 ps (22203 in place of 29988 time points) took 10 % less time at
+tt, but moved tr8 from -0.466 to -0.377 dBm and err8 from -1.128 to
+-1.214 dB. Moving the window 12.5 ns earlier, for a record of 212.5 ns,
+moved err8 by +0.017 dB at tt and -0.039 dB at ss_cold, and cim3 by 0.6 dB
+at both. Moving it 6.25 ns earlier kept err8 and tr8 within 0.005 dB but
+moved cim3 by 0.1 dB, for under 3 % of the record. These were read from the
+225 ns records. The records save v(rfout) alone.
 
 2.17 Work run twice in CI (not changed)
 ---------------------------------------
@@ -1129,12 +1132,12 @@ bench were equal, bit for bit.
      - CPU-minutes a CI run
    * - Nominal record of each of the 20 mismatch runs, which draws no mismatch
      - about 36 beyond one nominal
-   * - Model tone records, the stimulus and length of the tx 8 MHz pair
-     - about 17
+   * - Model tone record, the stimulus and length of the tx upper 8 MHz record
+     - about 8.5
    * - Model step record, the step bench's record at the same corner
      - about 4.4
    * - Planted Q-pair swap, a model run at every corner while model_8m is open
-     - about 22, the two model rows above again
+     - about 13, the two model rows above again
    * - Step of signoff/fmod.toml, the same deck and cells as the step bench
      - 4.2
 

@@ -24,7 +24,7 @@ Spoquad baseband step, envelope for the pole fit
 * ------------------------------------------------------------------------------
 * Settings
 * ------------------------------------------------------------------------------
-.param t_step = 20n
+.param t_step = 10n
 .param bb_cm  = 0.15
 .param bb_step = 0.1
 
@@ -45,7 +45,7 @@ Rbqn     bbs_qn   bbqn     50
 * ------------------------------------------------------------------------------
 .control
 save v(rfout) v(xtx.xfmod.vip) v(xtx.vop) v(xtx.xfmod.tapp)
-tran 10p 150n 0 10p
+tran 10p 140n 0 10p
 linearize v(rfout) v(xtx.xfmod.vip) v(xtx.vop) v(xtx.xfmod.tapp)
 wrdata step.txt v(rfout) v(xtx.xfmod.vip) v(xtx.vop) v(xtx.xfmod.tapp)
 .endc

@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure import MeasureError, envelope, in_phase_ratio, polefit, wrdata  # noqa: E402
 
 F_LO = 1448.5e6
-T_STEP = 20e-9
+T_STEP = 10e-9
 V_STEP = 0.2
 SETTLED = 30e-9
 RECORD = ["rfout", "vi", "vo", "tap"]

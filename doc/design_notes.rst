@@ -971,8 +971,8 @@ printed every figure as before to four digits, but for the core skirt
 them 25 ns earlier moved the upper output at ss_cold by 0.09 dB and the
 image by 5 dB.
 
-2.10 Step record length (not adopted)
--------------------------------------
+2.10 Step record length
+-----------------------
 The fitted figures follow the length of the record after the step. Cut from
 the 150 ns records of the clean-clone run, 130 ns moved the fitted gain of
 the mismatch samples by up to 0.18 dB and their droop by up to 0.40 dB, and
@@ -980,7 +980,14 @@ the step at tt by 0.04 and 0.17 dB. The records stay at 150 ns. A step at 10
 ns in place of 20 ns, with the same 130 ns after it, moved the fitted gain by
 -0.034 dB at tt and -0.025 dB at ss_cold (droop -0.040 and -0.028 dB, Q under
 0.001), in 6.7 % fewer time points. Together with the sources of section 2.8
-it moved the gain at tt by -0.057 dB, so the step stays at 20 ns.
+it moved the gain at tt by -0.057 dB, so the step stayed at 20 ns then.
+
+The step deck runs in every step, model, mismatch and fault run, about 55
+records a sign-off, so the 6.7 % was later taken: the step now comes at
+10 ns in a 140 ns record. Against the clean-clone run of d7b219a, the step
+bench at tt gave Q 0.5210 (0.5203), gain 5.505 dB (5.513), droop -2.949 dB
+(-2.923) and b/a 1.50 (1.50), and at ss_cold Q 0.5627 (0.5634), gain
+5.368 dB (5.389), droop -3.096 dB (-3.093) and b/a 0.819 (0.829).
 
 2.11 Nominal and sample at once (not kept)
 ------------------------------------------
@@ -1312,7 +1319,7 @@ At a 1 um track pitch the four LO phases coupled 62 fF phase to phase. At
 -----------------------------------------
 The extracted core splits every multi-finger device into its fingers and adds
 about 600 wiring capacitors, and a step run took three to four times as long
-as on the schematic. The step record is now 0.15 us (step at 20 ns), the tx
+as on the schematic. The step record is now 0.14 us (step at 10 ns, note 2.10), the tx
 records 0.225 us (note 2.4), and the mismatch run, which the
 specification holds on the schematic, puts the schematic core back with every
 wiring capacitor of the extraction (note 1.19).

@@ -88,7 +88,7 @@ severity, the fix and the bench or run that covers it.
        cores.
      - high
      - Records from the operating point with tstep 10 ps and no shared
-       results: tx records of 0.225 us and step runs of 0.15 us on the
+       results: tx records of 0.225 us and step runs of 0.14 us on the
        extracted core, whose parallel fingers are merged into one device
        each (design notes, sections 2.4, 2.5 and 5.3).
      - CPU time of every bench in the README

@@ -29,8 +29,9 @@ vi rose to 109 mV and the skirt to 16.8 dB at tt.
 With the 440 um TIA the RF gain A fell to 1.2 to 1.4, because r_0 dropped and
 the drain node (about 2 pF with C_F, C_1 and the hv source) lagged by 20
 degrees at the carrier. Neutralisation then fell short and the skirt was
-10 dB. The TIA is now 240 um wide (A near 1.5), and the headroom rows of the
-tx bench watch both devices at every corner.
+10 dB. The TIA was then made 240 um wide (A near 1.5), and later 256 um in
+8 um fingers (note 1.30). The headroom rows of the tx bench watch both
+devices at every corner.
 
 1.3 Input pole
 --------------
@@ -269,6 +270,17 @@ regeneration of note 1.16 gives 12.7 dB. With ff transistors, wcs passives,
 85 C and the high supplies the step admits no stable fit. The tank sits
 150 MHz off the carrier where the passives cross the transistors, because
 the tune code follows the process corner.
+
+On the core with the slow-corner bit and the 8 um TIA fingers (note 1.30),
+`make crossed BENCHES="step c1loop"` gave Q of 0.51 to 0.70, fit errors
+under 1.3 %, tap ratios of 0.859 to 0.942 and fitted skirts of 13.5 to
+22.4 dB at the ten crossings, so pole_q, fit_match and tap_ratio hold there.
+b/a lies from 0 to 1.50 and the residual from -287 to 421 fF, so pole_pair
+misses at all ten and c1_residual at six, as at the locked corners. The
+fitted gain is 1.2 to 2.0 dB at the four crossings with the driver rail at
+1.62 V (ss at 85 C, ff at 85 C and ss with bcs passives, all with the core
+at 1.08 V, and ss at -20 C with the core at 1.32 V), against 5.4 dB at
+ss_cold, and 3.7 to 8.5 dB at the other six.
 
 1.15 Non-overlapping LO phases and the C_1 loop
 -----------------------------------------------
@@ -643,8 +655,8 @@ balance by about +2.8 dB per unit, but it added about 0.48 mS of loss per
 unit, and with C_1 at 3 units the upper sideband fell to -4.8 dBm at ss_cold.
 Neither was built.
 
-1.25 Output at ss_cold (open)
------------------------------
+1.25 Output at ss_cold
+----------------------
 At ss_cold the weaker sideband misses -2 dBm because the net loss per path
 is near 1 mS there, against 0.1 to 0.3 mS at tt. The hv TIA device is slow at
 ss and -20 C, so the drain lag is largest there, and A is lowest, so C_1
@@ -694,7 +706,8 @@ The LO pulses widened at ss and half a unit more C_1 there (notes 1.27 to
 1.29) later took the weaker sideband to -2.32 dBm and the balance to
 -1.31 dB on the extracted core, and the mismatch run then kept all 20
 samples (nominal droop 3.16 dB, samples 2.94 to 3.49 dB, fitted gain 4.87 to
-5.82 dB against 5.45 dB). The weaker sideband still misses -2 dBm there.
+5.82 dB against 5.45 dB). The weaker sideband still missed -2 dBm there
+until the TIA's fingers were narrowed (note 1.30), which gave -1.82 dBm.
 
 1.26 MIM per chip
 -----------------
@@ -835,7 +848,136 @@ setting that reached -2 dBm left gm1_headroom below zero, so pout_8m at
 ss_cold stays open. In the sign-off run of the drawn core with the
 slow-corner bit, ss_cold gives -2.32 and -1.01 dBm, a balance of -1.31 dB,
 0.46 and 0.37 mS of loss and 6.5 mV of -Gm1 headroom, and tt -0.47 and
-+0.35 dBm with the 0.25 pF tap unit.
++0.35 dBm with the 0.25 pF tap unit. Note 1.30 gives what closed it.
+
+1.30 The TIA's fingers and the output at ss_cold
+------------------------------------------------
+The runs below are tx records at ss_cold on the extracted core of d7b219a,
+each with one change added to the netlist. The first groups change the core
+and did not reach -2 dBm with -Gm1 in saturation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change at ss_cold
+     - Upper, lower (dBm)
+     - Loss, upper and lower (mS)
+     - gm1_room_v (V)
+   * - none
+     - -2.32, -1.01
+     - 0.46, 0.37
+     - 0.006
+   * - C_1 trim switch on the drain side, 10 um
+     - -2.55, -0.76
+     - 0.53, 0.31
+     - 0.010
+   * - the same, 20 um
+     - -2.26, -0.93
+     - 0.43, 0.32
+     - 0.005
+   * - the same, three quarters of a unit
+     - -2.26, -0.47
+     - 0.35, 0.16
+     - 0.005
+   * - the same with two bias trim units
+     - -2.78, -0.44
+     - 0.45, 0.12
+     - 0.023
+   * - 0.5 pF from the drain to the tap behind a 36 um switch
+     - -2.57, -0.86
+     - 0.52, 0.32
+     - 0.010
+   * - 0.25 pF behind an 18 um switch
+     - -2.45, -0.93
+     - 0.49, 0.34
+     - 0.008
+   * - 100 um more -Gm1, no bias trim
+     - -2.87, -0.53
+     - 0.84, 0.44
+     - 0.021
+   * - 100 um more -Gm1 with the bias trim
+     - -1.82, -0.57
+     - 0.73, 0.59
+     - -0.032
+   * - TIA 300 um in 10 um fingers, one instance
+     - -1.95, -1.68
+     - 0.74, 0.90
+     - 0.057
+   * - TIA 240 um and a second instance of 60 um in 10 um fingers
+     - -3.14, -0.88
+     - 1.09, 0.66
+     - 0.074
+   * - TIA 240 um as two instances of 120 um
+     - -3.78, +0.07
+     - 0.89, 0.13
+     - 0.029
+   * - 40 fF more on each drain
+     - -2.43, -0.93
+     - 0.49, 0.34
+     - 0.008
+   * - TIA 240 um in 7.5 um fingers (ng 32)
+     - -1.91, -1.19
+     - 0.32, 0.38
+     - 0.004
+   * - TIA 256 um in 8 um fingers (ng 32)
+     - -1.82, -1.31
+     - 0.42, 0.53
+     - 0.019
+
+A wider TIA at ss alone, as a second instance whose gate a latch from the
+slow-corner bit drives, gave -3.14 dBm, the same as with its gate on vdd18,
+although one instance of the same total width gave -1.95 dBm. The same
+240 um drawn as two instances gave -3.78 dBm. The kit's hv model gives each
+instance a gate resistance from its finger width and count, and at ss_cold
+the common gate's lag at RF sets the drain lag and so the passband centre,
+while 40 fF more on the drain moved the output by 0.1 dB. Narrower fingers
+in one instance leave the size of A at ss_cold near 1.8 (1.79 with 10 um
+fingers, 1.80 with 8 um) but move the passband towards the carrier. The
+fingers set the loss at every corner, so the choice was made at all three.
+
+.. list-table::
+   :header-rows: 1
+
+   * - TIA
+     - Upper, lower at tt (dBm)
+     - Loss at tt (mS)
+     - Upper, lower at ff_hot (dBm)
+     - Loss at ff_hot (mS)
+   * - 240 um, 10 um fingers
+     - -0.47, +0.35
+     - 0.14, 0.17
+     - +0.54, +0.71
+     - 0.10, 0.15
+   * - 240 um, 8 um fingers
+     - -0.23, +0.29
+     - 0.08, 0.16
+     - +0.69, +0.67
+     - 0.06, 0.15
+   * - 240 um, 7.5 um fingers
+     - -0.16, +0.28
+     - 0.06, 0.16
+     - +0.74, +0.66
+     - 0.048, 0.14
+   * - 240 um, 6.7 um fingers
+     - +0.00, +0.24
+     - 0.016, 0.16
+     - +0.84, +0.63
+     - 0.023, 0.14
+   * - 256 um, 8 um fingers
+     - -0.28, +0.14
+     - 0.18, 0.28
+     - +0.65, +0.62
+     - 0.15, 0.23
+
+Narrower fingers take the loss at tt and ff_hot below the 0.05 mS of
+path_loss, and the wider device raises it again, so the TIA is 256 um in 32
+fingers of 8 um (ss_cold 240 um in 8 um fingers gave -2.01 dBm). The tt runs
+of the table used tune code 18, and the tune table now gives 17 there. The
+corner-switched TIA was not kept. In the sign-off run of the core with the
+8 um fingers the c1loop bench put the drain lag at 16.1, 15.6 and 18.2
+degrees at tt, ss_cold and ff_hot, against 17.5, 16.8 and 19.3 degrees with
+10 um fingers, and the mismatch run kept all 20 samples (nominal droop
+3.06 dB).
 
 2. Benches and measurement
 ==========================

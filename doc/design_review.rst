@@ -152,8 +152,10 @@ those runs, and the table gives what was done for each.
      - The first cut's passband was one pole shifted 5 MHz up (note 1.8). C_1
        moves the centre (note 1.10), and the gain lost when it is centred was
        partly won back with a wider -Gm1 at 13 mA. The tx bench runs both
-       sidebands and pout8_dbm is the lower one. Not closed: the balance
-       follows the drain lag and the corner (notes 1.16 to 1.18, section 3).
+       sidebands and pout8_dbm is the weaker one. The balance follows the
+       drain lag, and with the slow-corner bit and the 8 um TIA fingers it
+       is -0.29, -0.51 and +0.03 dB at tt, ss_cold and ff_hot (notes 1.27
+       to 1.30).
      - tx bench, project row balance (within 1 dB) at every corner
    * - R12
      - Wiring on the A_Z tap and the C_Z plates pulls A_Z below 0.9.
@@ -278,16 +280,16 @@ sections 1.20 to 1.26.
      - high
      - Not met at ss_cold. The loss there was 1.52 mS on the upper
        sideband; the slow-corner bit (wider LO pulses, half a unit more C_1,
-       a quarter more bias) took it to 0.46 and 0.37 mS, and the settings
-       with less loss gave a lower output or no -Gm1 headroom (notes 1.25,
-       1.27 and 1.29).
+       a quarter more bias) took it to 0.46 and 0.37 mS, and with the 8 um
+       TIA fingers it is 0.42 and 0.53 mS. The settings with less loss gave
+       a lower output or no -Gm1 headroom (notes 1.25 and 1.27 to 1.30).
      - project row path_loss, unmet at ss_cold and listed in signoff/pending
    * - R24
      - A 0.2 pF residual parts the sidebands by 1.3 to 1.8 dB at 500 ohm.
      - medium
-     - C_1 set for the centre, so the sidebands lie within 1 dB at tt and
-       ff_hot (-0.82 and -0.17 dB), and -1.31 dB at ss_cold with the
-       slow-corner bit. With every switch open the residual is under 200 fF
+     - C_1 set for the centre, so the sidebands lie within 0.6 dB at every
+       corner (-0.29, -0.51 and +0.03 dB) with the slow-corner bit and the
+       8 um TIA fingers. With every switch open the residual is under 200 fF
        and the node still shows a negative conductance, so the LO phases
        keep their overlap.
      - project rows balance and c1_residual; c1loop bench at every corner
@@ -296,20 +298,20 @@ sections 1.20 to 1.26.
 =============
 
 R8 and R10 are closed for the locked corners: the skirt of the redesigned
-core is 17.84, 18.85 and 16.80 dB at tt, ss_cold and ff_hot on the extracted
-core. The crossings of the previous core left a fitted skirt of 12.1 to
-13.0 dB where the core supply is low with hot or mixed passives, and the
-crossings have not been run on the redesigned core.
+core is 17.76, 19.08 and 16.69 dB at tt, ss_cold and ff_hot on the extracted
+core. At the ten crossings of the core the fitted skirt is 13.5 to 22.4 dB,
+and the fitted gain falls to 1.2 to 2.0 dB at the four with the driver rail
+at 1.62 V (note 1.14).
 
-R19 and R20 are closed: the net loss per path is positive on both sidebands
-at every corner. The mismatch run keeps all 20 samples with the slow-corner
-bit, and the model's 10 MHz tone lies within 2.82 dB of its 5 MHz tone at
-every corner. R11, R13, R16, R23 and R24 stay open at ss_cold. There the LO pulses are widened and half a unit more C_1 is
-switched in, which took the weaker sideband from -4.52 to -2.32 dBm and the
-balance from -4.85 to -1.31 dB, but the weaker sideband still misses -2 dBm,
-the loss per path is 0.37 mS and the -Gm1 device has 6 mV of headroom left.
-With every switch open the RF node still shows about -6.5 mS, so the LO
-phases keep their overlap (R16). R18 is met at ss_cold but not at tt and
-ff_hot, where the skirt from the input node is 11.21 and 9.73 dB. Each of
-these is listed in signoff/pending with the attempts that were made (design
-notes, sections 1.21 to 1.29 and 6.5).
+R11, R19, R20 and R24's balance are closed: the net loss per path is positive
+on both sidebands at every corner, the weaker sideband gives -0.20, -1.82 and
++0.62 dBm at tt, ss_cold and ff_hot, and the sidebands lie within 0.6 dB.
+The mismatch run keeps all 20 samples, and the model's 10 MHz tone lies
+within 2.72 dB of its 5 MHz tone at every corner. At ss_cold the LO pulses
+are widened, half a unit more C_1 is switched in, and the TIA's 8 um fingers
+lower its gate resistance (notes 1.27 to 1.30). R13, R16 and R23 stay open:
+the loss per path at ss_cold is 0.42 mS, with every switch open the RF node
+keeps under 200 fF and about -6 mS, so the LO phases keep their overlap. R18
+is met at ss_cold but not at tt and ff_hot, where the skirt from the input
+node is 11.01 and 9.58 dB. Each of these is listed in signoff/pending with
+the attempts that were made (design notes, sections 1.21 to 1.30 and 6.5).

@@ -53,19 +53,19 @@ tag, the line-up and its plots.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| main_tt, output at 8 MHz, weaker sideband (dBm) | at least -2 | -0.47 | | | met, extracted |
-| pout_8m, output at 8 MHz, weaker sideband (dBm) | at least -2 | -0.47 | -2.32 | +0.54 | missed at ss_cold, extracted |
-| skirt_48m, 8 MHz over 48 MHz, upper side (dB) | at least 15 | 17.84 | 18.85 | 16.80 | met, extracted |
-| power_typ, both rails (mW) | at most 60 | 57.88 | | | met, extracted |
-| pole_q, from the step fit | at most 1.5 | 0.52 | 0.56 | 0.54 | met, extracted (both configurations) |
+| main_tt, output at 8 MHz, weaker sideband (dBm) | at least -2 | -0.20 | | | met, extracted |
+| pout_8m, output at 8 MHz, weaker sideband (dBm) | at least -2 | -0.20 | -1.82 | +0.62 | met, extracted |
+| skirt_48m, 8 MHz over 48 MHz, upper side (dB) | at least 15 | 17.76 | 19.08 | 16.69 | met, extracted |
+| power_typ, both rails (mW) | at most 60 | 58.36 | | | met, extracted |
+| pole_q, from the step fit | at most 1.5 | 0.52 | 0.54 | 0.54 | met, extracted (both configurations) |
 | mc_yield, samples kept of 20 | at least 0.95 | | 1.00 | | met, schematic core with extracted wiring |
 | det_delta (dB) | at least 10 | 15.02 | 14.58 | 15.39 | met, schematic |
 | det_flags, of 2 | at least 2 | 2 | 2 | 2 | met, schematic |
 | driver_mu | at least 1 | 1.019 | 1.016 | 1.024 | met, extracted core as the TIA input |
 | bias_start (uA) | 5 to 100 | 26.1 | 20.0 | 34.3 | met, extracted core as the load |
-| flat_5_10, 10 MHz over 5 MHz (dB) | -3 to 3 | -2.66 | -2.82 | -1.51 | met, model |
-| model_8m, model minus transistors at 8 MHz (dB) | -1 to 1 | -1.13 | -1.61 | -0.64 | missed at tt and ss_cold, model against extracted |
-| cim3, stretch (dBc) | at most -40 | -37.2 | -37.7 | -36.9 | missed, model |
+| flat_5_10, 10 MHz over 5 MHz (dB) | -3 to 3 | -2.66 | -2.72 | -1.48 | met, model |
+| model_8m, model minus transistors at 8 MHz (dB) | -1 to 1 | -1.04 | -1.45 | -0.64 | missed at tt and ss_cold, model against extracted |
+| cim3, stretch (dBc) | at most -40 | -37.6 | -37.6 | -37.6 | missed, model |
 | seq_bench, failures | at most 0 | 0 | | | met, logic |
 | seq_cases, cases run | at least 3 | 4 | | | met, logic |
 | seq_reset, unknown outputs after reset | at most 0 | 0 | | | met, logic |
@@ -73,7 +73,7 @@ tag, the line-up and its plots.
 | flow_setup, worst setup slack (ns) | at least 0 | 4.57 | | | met, routed sequencer |
 | flow_hold, worst hold slack (ns) | at least 0 | 0.12 | | | met, routed sequencer |
 | testmode, pass bits of 2 | at least 2 | 2 | | | met, extracted |
-| noise_48m, stretch, .noise estimate (dBc/Hz) | at most -150 | -164.7 | -162.3 | -164.5 | met, estimate on extracted |
+| noise_48m, stretch, .noise estimate (dBc/Hz) | at most -150 | -164.4 | -162.1 | -164.3 | met, estimate on extracted |
 
 The project adds rows of its own for the design review. The tx, step and
 c1loop rows are judged on the extracted core. path_loss takes the smaller of
@@ -81,19 +81,19 @@ the two sidebands' net loss per path.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| sideband, wanted over image (dB) | at least 30 | 41.29 | 31.96 | 47.77 | met |
-| balance, upper over lower sideband (dB) | -1 to 1 | -0.82 | -1.31 | -0.17 | missed at ss_cold |
-| path_loss, net loss per path (mS) | 0.05 to 0.25 | 0.142 | 0.366 | 0.097 | missed at ss_cold |
-| core_skirt, skirt from the input node (dB) | at least 12 | 11.21 | 12.80 | 9.73 | missed at tt and ff_hot |
-| pole_pair, fitted b/a | 0.3 to 0.75 | 1.50 | 0.83 | 1.05 | missed |
-| c1_residual, RF node with every switch open (fF) | at least 200 | 135 | 108 | 161 | missed |
+| sideband, wanted over image (dB) | at least 30 | 42.11 | 32.82 | 48.00 | met |
+| balance, upper over lower sideband (dB) | -1 to 1 | -0.29 | -0.51 | +0.03 | met |
+| path_loss, net loss per path (mS) | 0.05 to 0.25 | 0.187 | 0.421 | 0.148 | missed at ss_cold |
+| core_skirt, skirt from the input node (dB) | at least 12 | 11.01 | 12.89 | 9.58 | missed at tt and ff_hot |
+| pole_pair, fitted b/a | 0.3 to 0.75 | 0.92 | 0.94 | 1.50 | missed |
+| c1_residual, RF node with every switch open (fF) | at least 200 | 118 | 83 | 146 | missed |
 | tap_ratio, A_Z tap over own drain | 0.85 to 0.95 | 0.917 | 0.942 | 0.859 | met |
 | lo_gap, adjacent LO phases at 0.35 V (ps) | at least 0 | -14.6 | -60.7 | -12.4 | missed |
-| vi_budget, RF node at 8 MHz (mV) | at least 60 | 64.3 | | | met |
-| gm1_headroom, least V_DS - V_DSAT (V) | at least 0 | 0.108 | 0.006 | 0.142 | met |
-| hv_headroom, least V_DS - V_DSAT (V) | at least 0 | 0.543 | 0.663 | 0.435 | met |
-| fit_match, step fit error (%) | at most 5 | 0.75 | 0.84 | 0.57 | met |
-| gm1_vds_off, -Gm1 drain on the ramp (V) | at most 1.5 | 0.48 | 0.56 | 0.57 | met |
+| vi_budget, RF node at 8 MHz (mV) | at least 60 | 64.2 | | | met |
+| gm1_headroom, least V_DS - V_DSAT (V) | at least 0 | 0.125 | 0.019 | 0.165 | met |
+| hv_headroom, least V_DS - V_DSAT (V) | at least 0 | 0.527 | 0.643 | 0.424 | met |
+| fit_match, step fit error (%) | at most 5 | 0.70 | 0.59 | 0.56 | met |
+| gm1_vds_off, -Gm1 drain on the ramp (V) | at most 1.5 | 0.50 | 0.57 | 0.60 | met |
 | det_load, detector input (fF) | at most 50 | 20.8 | 20.6 | 21.2 | met |
 
 The line-up below follows the upper 8 MHz tone from the pin to rfout in the
@@ -102,14 +102,14 @@ same tx runs (extracted core). Each pin is driven with 100 mV peak through
 
 | Stage | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| input node after R_in (mV) | 75.1 | 71.2 | 80.6 |
-| RF node (mV) | 64.3 | 54.9 | 70.1 |
-| gate over RF node | 0.869 | 0.886 | 0.850 |
-| A, gate to drain | 1.96 | 1.79 | 2.12 |
-| rfout (mV) | 300 | 242 | 337 |
-| net loss per path, upper and lower (mS) | 0.14, 0.17 | 0.46, 0.37 | 0.10, 0.15 |
-| upper, lower sideband (dBm) | -0.47, +0.35 | -2.32, -1.01 | +0.54, +0.71 |
-| core and driver rails (mW) | 9.34, 48.54 | 7.05, 35.17 | 12.00, 73.89 |
+| input node after R_in (mV) | 76.2 | 72.3 | 81.0 |
+| RF node (mV) | 64.2 | 56.4 | 69.2 |
+| gate over RF node | 0.869 | 0.885 | 0.849 |
+| A, gate to drain | 1.97 | 1.80 | 2.13 |
+| rfout (mV) | 309 | 256 | 341 |
+| net loss per path, upper and lower (mS) | 0.19, 0.30 | 0.42, 0.53 | 0.15, 0.23 |
+| upper, lower sideband (dBm) | -0.20, +0.09 | -1.82, -1.31 | +0.65, +0.62 |
+| core and driver rails (mW) | 9.35, 49.00 | 7.06, 35.65 | 12.00, 74.55 |
 
 The same runs print the figures below, which gate nothing. The transistor
 CIM3 is the counter-IM3 at f_LO - 24 MHz of the 8 MHz record. The last two
@@ -117,25 +117,25 @@ lines come from the c1loop bench, with every switch open.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| fitted natural frequency (MHz) | 17.3 | 7.6 | 19.1 |
-| fitted 5-to-10 MHz droop (dB) | -2.92 | -3.09 | -1.66 |
-| RF gain, drain over RF node (step) | 1.70 | 1.55 | 1.80 |
-| transistor CIM3 (dBc) | -37.2 | -37.7 | -36.9 |
-| RF node conductance (mS) | -6.34 | -6.57 | -6.49 |
-| drain lag behind the RF node (degrees) | 17.5 | 16.8 | 19.3 |
+| fitted natural frequency (MHz) | 24.0 | 8.3 | 19.6 |
+| fitted 5-to-10 MHz droop (dB) | -2.90 | -2.98 | -1.61 |
+| RF gain, drain over RF node (step) | 1.71 | 1.57 | 1.81 |
+| transistor CIM3 (dBc) | -37.6 | -37.6 | -37.6 |
+| RF node conductance (mS) | -5.85 | -6.14 | -6.13 |
+| drain lag behind the RF node (degrees) | 16.1 | 15.6 | 18.2 |
 
 The redesigned core holds its net loss per path positive on both sidebands at
-every corner, so the RF node no longer regenerates in operation, and the
-sidebands lie within 0.9 dB at tt and ff_hot. At ss_cold adjacent LO phases
-parted at the switch threshold and the passband sat below the carrier
-(-4.52 and +0.33 dBm). The slow-corner bit now widens the LO pulses there by
-about 50 ps and switches in half a unit more C_1, which gives -2.32 and
--1.01 dBm, a balance of -1.31 dB, and a mismatch run that keeps all 20
-samples (nominal droop 3.16 dB). The weaker sideband still misses -2 dBm at
-ss_cold: every setting tried that reached it took the -Gm1 device out of
-saturation at the signal trough (design notes, sections 1.27 to 1.29). With
-every switch open the RF node still shows about -6.5 mS, so the LO phases
-keep their overlap.
+every corner, so the RF node no longer regenerates in operation. At ss_cold
+adjacent LO phases parted at the switch threshold and the passband sat below
+the carrier (-4.52 and +0.33 dBm). The slow-corner bit widens the LO pulses
+there by about 50 ps and switches in half a unit more C_1, which gave -2.32
+and -1.01 dBm. The TIA device's gate resistance, set by its finger width,
+lags the common gate at RF, and its fingers are now 8 um (256 um in 32),
+which takes ss_cold to -1.82 and -1.31 dBm with 19 mV of -Gm1 headroom and
+puts the sidebands within 0.6 dB of each other at every corner (design
+notes, sections 1.27 to 1.30). The loss per path at ss_cold stays above the
+0.25 mS of path_loss. With every switch open the RF node still shows about
+-6 mS, so the LO phases keep their overlap.
 
 signoff/fmod.toml passes on its own: zero DRC errors, an LVS match of 114
 devices and 17 ports, capacitance extraction (5934 fF of wiring on a cell of
@@ -145,11 +145,12 @@ caught by tap_ratio. The core holds 160443 um2 of MIM, under the kit's
 recommended 174800 um2 per chip, and its input capacitors are PMOS gates for
 that reason.
 
-The crossed corners (`make crossed`) were not run on the redesigned core. On
-the previous core the detector, start-up, driver stability and the tune bench
-held every row at ten crossings, and the core's own step fit fell to 12.1 to
-13.0 dB of skirt at three of them (design notes, section 1.14). These cases
-are listed in signoff/pending.
+`make crossed BENCHES="step c1loop"` was run on this core. At the ten
+crossings pole_q, fit_match and tap_ratio hold, pole_pair and c1_residual
+miss as they do at the locked corners, and the fitted gain falls to 1.2 to
+2.0 dB at the four crossings with the driver rail at 1.62 V, against 5.4 dB
+at ss_cold (design notes, section 1.14). The crossings are listed in
+signoff/pending.
 
 ## 2. Model
 
@@ -175,7 +176,7 @@ detector low-pass (19 ns, the time constant of spq_det) and a threshold
 flag that the sequencer bench reads.
 
 The model bench (benches/model.py) runs at each corner. It simulates the
-baseband step of the step bench and the 8 MHz records of both sidebands on
+baseband step of the step bench and the upper 8 MHz record of the tx bench on
 transistors with the extracted core, fits g, a, b, T, tau_in and kappa to the
 step envelope, fits c3 to the counter-IM3 of the upper 8 MHz record, writes
 the parameter file, and runs the model in Icarus on 5, 8 and 10 MHz upper
@@ -183,28 +184,29 @@ tones and an 8 MHz lower tone over a 1 us window after 1 us of settling. The
 8 MHz upper record also gives the model's CIM3. `make model` copies each
 corner's parameter file to model/params_CORNER.txt, which the sequencer
 bench (tt) and the noise bench read. The table gives the figures of the
-model bench.
+model bench, with the transistors' lower 8 MHz tone taken from the tx bench
+of the same sign-off run, which has the same stimulus and record.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| model, upper 8 MHz (dBm) | -1.59 | -3.92 | -0.10 |
-| transistors, upper 8 MHz (dBm) | -0.47 | -2.32 | +0.54 |
-| model, lower 8 MHz (dBm) | +0.04 | -0.41 | +0.28 |
-| transistors, lower 8 MHz (dBm) | +0.35 | -1.01 | +0.71 |
-| model minus transistors, lower (dB) | -0.31 | +0.59 | -0.43 |
-| flat_db, model (dB) | -2.66 | -2.82 | -1.51 |
-| CIM3, model and transistors (dBc) | -37.2 | -37.7 | -36.9 |
-| fitted Q, natural frequency (MHz) | 0.52, 17.3 | 0.56, 7.6 | 0.54, 19.1 |
-| fitted a, b, T (ns) | 11.0, 16.5, 200 | 115, 95.4, 0.61 | 6.1, 6.4, 20.9 |
-| kappa | 0.239 + 0.330j | -0.242 + 0.320j | 0.146 + 0.161j |
-| c3 (1/V^2) | 4.14 | 2.68 | 2.39 |
+| model, upper 8 MHz (dBm) | -1.24 | -3.28 | +0.01 |
+| transistors, upper 8 MHz (dBm) | -0.20 | -1.82 | +0.65 |
+| model, lower 8 MHz (dBm) | -0.29 | -0.74 | +0.20 |
+| transistors, lower 8 MHz, tx bench (dBm) | +0.09 | -1.31 | +0.62 |
+| model minus transistors, lower (dB) | -0.38 | +0.57 | -0.42 |
+| flat_db, model (dB) | -2.66 | -2.72 | -1.48 |
+| CIM3, model and transistors (dBc) | -37.6 | -37.6 | -37.6 |
+| fitted Q, natural frequency (MHz) | 0.52, 24.0 | 0.54, 8.3 | 0.54, 19.6 |
+| fitted a, b, T (ns) | 6.8, 6.3, 50.6 | 198, 186, 0.31 | 6.8, 10.3, 21.8 |
+| kappa | 0.142 + 0.242j | -0.500 + 0.138j | 0.470 + 0.166j |
+| c3 (1/V^2) | 3.06 | 0.93 | 3.56 |
 
 The cubic is fitted at the one level of the 8 MHz record, so the model's CIM3
 equals the transistors' there by construction and the cim3 row reads the
 transistors' counter-IM3 through the model (design notes, section 6.2). At
-ss_cold the fit puts T at 0.61 ns, so its positive path is no more than a
-larger a, and at tt it puts T at its 200 ns bound. The model's upper tone
-lies 1.13 and 1.61 dB below the transistors' at tt and ss_cold, because the
+ss_cold the fit puts T at 0.31 ns and Re kappa at its bound of -0.5, so its
+positive path is no more than a larger a. The model's upper tone
+lies 1.04 and 1.45 dB below the transistors' at tt and ss_cold, because the
 200 mV step of the fit is compressed and the model adds its own cubic on the
 fitted gain (design notes, section 6.5).
 
@@ -363,11 +365,10 @@ halves their time and leaves their figures unchanged (design notes, section
 ## 7. Open items
 
 Everything that fails in sign-off is listed in signoff/pending with its best
-figure. At ss_cold the weaker sideband gives -2.32 dBm against -2 dBm, the
-balance is -1.31 dB and the loss per path 0.37 mS, and the settings tried
-that did better there left the -Gm1 device no headroom. The model misses the
-transistors by 1.13 and 1.61 dB at tt and ss_cold, the skirt from the input
-node is under 12 dB at tt and ff_hot, and the crossed corners have not been
-run on the redesigned core. Outside sign-off, `.ci/run` took 233.5
-CPU-minutes and 40.9 minutes in its last clean-clone run, against the budget
-of 200 and the 30 minutes aimed at.
+figure. The loss per path at ss_cold is 0.42 mS against 0.25 mS. The model
+misses the transistors by 1.04 and 1.45 dB at tt and ss_cold, the skirt from
+the input node is under 12 dB at tt and ff_hot, the fitted b/a lies above
+0.75 at every corner, the LO phases overlap and the RF node keeps under
+200 fF with every switch open. At the four crossed corners with the driver rail
+at 1.62 V the fitted gain is 1.2 to 2.0 dB, against 5.4 dB at ss_cold. The CPU
+time of `.ci/run` is given in section 6.

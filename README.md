@@ -317,42 +317,47 @@ The project is laid out as below.
 
 ## 6. CPU time
 
-`.ci/run` on a clean clone of commit d7b219a, with HOME an empty folder and
-nothing else running on an 8-core machine, took 40.9 minutes of wall time and
-233.5 CPU-minutes (user 231.5, sys 2.0), and exited 0. That is over the
-project's budget of 200 CPU-minutes, which a 2-core machine needs to finish
-within 120 minutes, and over the 30 minutes aimed at on 8 cores. The budget
-is open (section 7). `make signoff` alone on the same core took 192.8
-CPU-minutes and 36.5 minutes shortly before, and single runs took up to half
-as long again in the CI run (tx 15.6 against 13.6 minutes), so the machine's
-speed varied between the two (design notes, sections 2.6 to 2.12). Its two
-sign-off runs gave the figures of sections 1 to 3: SIGNOFF PASS for fmod,
-and SIGNOFF OPEN for spoquad with everything that failed listed in
-signoff/pending, the planted divider slip and sequencer slip caught, and the
-planted Q-pair swap listed there because model_8m, which it targets, misses
-at tt and ss_cold without it. doc/datasheet.rst was written from that run.
+`.ci/run` on a clean clone of commit 78a7e11, with HOME an empty folder and
+nothing else running on an 8-core machine, took 21.1 minutes of wall time and
+123.9 CPU-minutes (user 122.9, sys 1.1), and exited 0, within the project's
+budget of 200 CPU-minutes and the 30 minutes aimed at. Its two sign-off runs
+gave the figures of sections 1 to 3: SIGNOFF PASS for fmod, and SIGNOFF OPEN
+for spoquad with everything that failed listed in signoff/pending, the
+planted divider slip and sequencer slip caught, and the planted Q-pair swap
+listed there because model_8m, which it targets, misses at tt and ss_cold
+without it. doc/datasheet.rst was written from that run.
+
+The clean-clone run of d7b219a took 233.5 CPU-minutes and 40.9 minutes.
+Since then the model bench runs one tone record in place of two, the step
+record is 6.7 % shorter, the lobuf bench runs at a 1 ps step and the test
+suite reads its records through numpy (design notes, sections 2.10 and 2.13
+to 2.16), which by the single-run times of those notes saves about 27
+CPU-minutes. The rest of the difference is the machine: the same tx records
+took 8.2 to 8.7 minutes in this run against 15.6 to 15.9 minutes then, so the
+CPU time of a run varies by nearly a factor of two with the load of the host.
+
 Each figure below is the time from the first to the last file of a run in
 build/signoff. The two configurations run at once and share the cores, so a
 run that overlapped more runs than there are cores took longer than its own
-CPU time. The model bench runs its step and its two tone records side by
-side, and a planted fault runs its corners side by side.
+CPU time. The model bench runs its step and its tone record side by side,
+and a planted fault runs its corners side by side.
 
 | Bench | Runs | Minutes per run | Minutes in all |
 |---|---|---|---|
-| mc (nominal and sample step runs in turn, schematic core with extracted wiring) | 20 | 4.4 to 8.9 | 103.4 |
-| tx (two 0.225 us records and one 0.1625 us record, extracted core) | 3 | 15.6 to 15.9 | 47.4 |
-| model (0.15 us step and two 0.225 us records side by side, extracted core, then Icarus) | 3 | 8.4 to 8.8 | 25.8 |
-| step, fmod.toml | 3 | 5.5 to 5.6 | 16.6 |
-| lobuf | 3 | 3.4 to 3.5 | 10.2 |
-| testmode (0.32 us record, extracted core, sequencer in Icarus) | 1 | 7.4 | 7.4 |
-| step (0.15 us, extracted core), spoquad.toml | 3 | 2.3 to 2.5 | 7.1 |
-| flow (OpenROAD, two threads) | 1 | 3.8 | 3.8 |
-| startup | 3 | 1.0 | 3.0 |
-| det, drvstab, c1loop, noise, seqtb, seqreset | 14 | under 0.7 | 3.6 |
+| mc (nominal and sample step runs in turn, schematic core with extracted wiring) | 20 | 2.4 to 4.1 | 54.0 |
+| tx (two 0.225 us records and one 0.1625 us record, extracted core) | 3 | 8.2 to 8.7 | 25.4 |
+| model (0.14 us step and one 0.225 us record side by side, extracted core, then Icarus) | 3 | 3.8 to 4.0 | 11.8 |
+| step, fmod.toml | 3 | 2.6 to 2.8 | 8.0 |
+| testmode (0.32 us record, extracted core, sequencer in Icarus) | 1 | 3.7 | 3.7 |
+| step (0.14 us, extracted core), spoquad.toml | 3 | 1.2 to 1.3 | 3.7 |
+| lobuf | 3 | 1.0 | 3.0 |
+| flow (OpenROAD, two threads) | 1 | 2.2 | 2.2 |
+| startup | 3 | 0.6 | 1.9 |
+| det, drvstab, c1loop, noise, seqtb, seqreset | 14 | under 0.4 | 2.0 |
 
 The planted faults (divider slip, Q-pair swap and sequencer slip, each at
-every corner) ran after the spec rows and took 8.3 minutes of wall time in
-all, by signoff's log.
+every corner) ran after the spec rows and took 274 s of wall time in
+signoff/spoquad.toml and 13 s in signoff/fmod.toml, by signoff's log.
 
 An extracted core takes three to four times as long to simulate as its
 schematic, because every finger of a multi-finger device is a device of its

@@ -293,6 +293,13 @@ sections 1.20 to 1.26.
        and the node still shows a negative conductance, so the LO phases
        keep their overlap.
      - project rows balance and c1_residual; c1loop bench at every corner
+   * - R25
+     - The documents omitted the 0.15 V baseband common mode (at 0 V pout_8m
+       and skirt_48m fail), pout_8m failing at ss_hot_low, that a begun test
+       runs on, and testmode's settle 15.
+     - medium
+     - Each stated once.
+     - README, datasheet, signoff/pending
 
 4. Open items
 =============

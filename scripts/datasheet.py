@@ -49,8 +49,9 @@ DET_EDGES_NS = (150, 450, 750)
 
 DESCRIPTION = """\
 Spoquad is the transmit modulator and driver of a SAW-less 5G-NR FDD radio on
-IHP SG13G2. It delivers -2 dBm into 50 ohm at 1448.5 MHz, the n74 uplink
-centre, with its skirt meant to fall 15 dB 48 MHz away, in the receive band.
+IHP SG13G2. At its three sign-off corners, tt, ss_cold and ff_hot, it
+delivers -2 dBm or more into 50 ohm at 1448.5 MHz, the n74 uplink centre, with
+its skirt meant to fall 15 dB 48 MHz away, in the receive band.
 A 4-path passive upmixer with an isolated baseband input drives an NMOS -Gm1
 pair that is wrapped by N-path switched-capacitor negative feedback and
 parallel positive feedback. The complex pole pair that results widens the
@@ -440,8 +441,11 @@ def lineup_text(run: Path, table: list[Entry]) -> str:
                                       for cell in cells]
     return "\n".join(
         [f"The upper 8 MHz record of the tx bench gives the amplitude of each stage below, "
-         f"at {', '.join(measured)}. Each pin is driven with 100 mV peak through 50 ohm, so the "
-         f"pair carries 200 mV peak differential. The stages are read on the P side.", ""]
+         f"at {', '.join(measured)}. Each pin is driven with 100 mV peak through 50 ohm around a "
+         f"0.15 V common mode, so the pair carries 200 mV peak differential, and every bench that "
+         f"drives the pins was run at that level. Runs of the same stimulus at a 0 V common mode "
+         f"fail -2 dBm on the weaker sideband at ss_cold and 15 dB of skirt at ss_cold and "
+         f"ff_hot. The stages are read on the P side.", ""]
         + list_table(["Stage"] + measured, [40] + [15] * len(measured), body))
 
 

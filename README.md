@@ -1,9 +1,9 @@
 # Spoquad
 
 Spoquad is the transmit modulator and driver of a SAW-less 5G-NR FDD radio on
-IHP SG13G2. It delivers -2 dBm or more into 50 ohm at 1448.5 MHz, the n74
-uplink centre, and its skirt is meant to fall 15 dB or more 48 MHz away, in
-the receive band.
+IHP SG13G2. At its three sign-off corners, tt, ss_cold and ff_hot, it
+delivers -2 dBm or more into 50 ohm at 1448.5 MHz, the n74 uplink centre, and
+its skirt is meant to fall 15 dB or more 48 MHz away, in the receive band.
 
 Its core is a bandwidth-extended N-path filter-modulator. A 4-path passive
 upmixer, fed through an isolated baseband input (SW_B, C_B), drives an NMOS
@@ -98,7 +98,9 @@ the two sidebands' net loss per path.
 
 The line-up below follows the upper 8 MHz tone from the pin to rfout in the
 same tx runs (extracted core). Each pin is driven with 100 mV peak through
-50 ohm.
+50 ohm around a 0.15 V common mode, the level at which every bench that drives
+the pins was run. Runs of the same stimulus at a 0 V common mode fail -2 dBm
+on the weaker sideband at ss_cold and 15 dB of skirt at ss_cold and ff_hot.
 
 | Stage | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -223,13 +225,13 @@ registers are listed below.
 |---|---|---|---|---|
 | clk | input | 1 | | tester clock, 100 MHz |
 | rst_n | input | 1 | | synchronous reset, active low |
-| start | input | 1 | | begins a test on the first edge while idle; its fall returns the sequencer to idle |
+| start | input | 1 | | begins a test on the first edge while idle, and a test once begun runs to its end; the fall of start returns the sequencer from DONE to idle |
 | settle | input | 8 | | wait in clock periods, sampled when a test begins (one period for 0 or 1) |
 | flag | input | 1 | | comparator flag, asynchronous |
 | sel | output | 1 | 0 | high during the offset wait only (48 MHz tone) |
 | pass_inband | output | 1 | 0 | synchronised flag at the end of the in-band wait |
 | pass_offset | output | 1 | 0 | inverse of the synchronised flag at the end of the offset wait |
-| done | output | 1 | 0 | high from the end of the offset wait until start falls |
+| done | output | 1 | 0 | high from the end of the offset wait until start falls, one period if start fell before |
 | state | register | 2 | IDLE | IDLE, INBAND, OFFSET, DONE |
 | settle_held | register | 8 | 0 | settle as sampled at the start of the test |
 | count | register | 8 | 0 | periods left in the current wait |
@@ -257,7 +259,7 @@ and vth is the det bench's 0.12 V.
 | seqtb | failures 0, cases 4 |
 | seqreset | unknown outputs 0 over 5120 checks |
 | flow | violations 0, setup slack 4.57 ns (flag input, 5 ns bound), hold slack 0.12 ns |
-| testmode | passes 2; det 800 mV in band and 28 mV at the offset against 120 mV |
+| testmode | passes 2 with settle 15 (150 ns at 100 MHz); shorter waits are not covered; det 800 mV in band and 28 mV at the offset against 120 mV |
 
 ## 4. Set-up
 
@@ -375,5 +377,12 @@ misses the transistors by 1.04 and 1.45 dB at tt and ss_cold, the skirt from
 the input node is under 12 dB at tt and ff_hot, the fitted b/a lies above
 0.75 at every corner, the LO phases overlap and the RF node keeps under
 200 fF with every switch open. At the four crossed corners with the driver rail
-at 1.62 V the fitted gain is 1.2 to 2.0 dB, against 5.4 dB at ss_cold. The CPU
-time of `.ci/run` is given in section 6.
+at 1.62 V the fitted gain is 1.2 to 2.0 dB, against 5.4 dB at ss_cold. The
+output row pout_8m fails at ss, 85 C, a 1.08 V core rail and a 1.62 V driver
+rail (ss_hot_low of scripts/crossed.py, wcs passives). A run of the tx
+bench's stimulus there, on the extracted core with the ss row of the tune
+table, gave -7.27 dBm on the upper 8 MHz sideband against -2 dBm, with a
+17.46 dB skirt. The tx bench has not been run at the other nine crossings,
+ss_cold_high, ff_hot_low, ff_cold_high, ss_bcs_cold_low, ff_wcs_hot_high,
+sf_typical, fs_typical, ff_hot_vdd_low and ss_cold_vdd_high. The CPU time of
+`.ci/run` is given in section 6.
